@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Figures of the PORTIS benches, from what their decks wrote in the run folder."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+FREQUENCY = 50e9
+BAND = (42e9, 58e9)
+STATES = (0, 1)
+# port 1 is ant, 2 is tx, 3 is rx; sel = 0 routes to tx, 1 to rx
+SELECTED = {0: "s_2_1", 1: "s_3_1"}
+IDLE = {0: "s_3_1", 1: "s_2_1"}
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, complex ones as (re, im)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise FigureError(f"{path} holds no data")
+    header, rows = lines[0], lines[1:]
+    try:
+        values = [[float(word) for word in row] for row in rows]
+    except ValueError as error:
+        raise FigureError(f"{path}: {error}") from None
+    width = len(values[0])
+    if any(len(row) != width for row in values):
+        raise FigureError(f"{path}: rows of unequal length")
+    columns = list(zip(*values))
+    names = header[1:]
+    table = {"scale": columns[0]}
+    if width - 1 == len(names):
+        table.update({name: column for name, column in zip(names, columns[1:])})
+    elif width - 1 == 2 * len(names):
+        for index, name in enumerate(names):
+            table[name] = [complex(re, im) for re, im in zip(columns[1 + 2 * index], columns[2 + 2 * index])]
+    else:
+        raise FigureError(f"{path}: {len(names)} names for {width - 1} columns")
+    return table
+
+
+def at(scale, values, point):
+    """Linear interpolation of values at one point of the scale."""
+    for index in range(len(scale) - 1):
+        low, high = scale[index], scale[index + 1]
+        if low <= point <= high:
+            share = (point - low) / (high - low) if high > low else 0.0
+            return values[index] + share * (values[index + 1] - values[index])
+    raise FigureError(f"{point:g} lies outside {scale[0]:g} to {scale[-1]:g}")
+
+
+def loss_db(value):
+    magnitude = abs(value)
+    if magnitude <= 0:
+        raise FigureError("zero transmission")
+    return -20 * math.log10(magnitude)
+
+
+def sparam_figures(tables):
+    """Worse state of insertion loss, isolation, return loss and routing margin."""
+    il, iso, rl, margin = [], [], [], []
+    for state in STATES:
+        if state not in tables:
+            raise FigureError(f"state sel={state} is missing")
+        table = tables[state]
+        for name in ("s_1_1", "s_2_1", "s_3_1"):
+            if name not in table:
+                raise FigureError(f"sel={state}: {name} is missing")
+        scale = table["scale"]
+        selected = loss_db(at(scale, table[SELECTED[state]], FREQUENCY))
+        idle = loss_db(at(scale, table[IDLE[state]], FREQUENCY))
+        band = [loss_db(s11) for f, s11 in zip(scale, table["s_1_1"]) if BAND[0] <= f <= BAND[1]]
+        if not band or scale[0] > BAND[0] or scale[-1] < BAND[1]:
+            raise FigureError(f"sel={state}: the sweep does not cover {BAND[0]:g} to {BAND[1]:g} Hz")
+        il.append(selected)
+        iso.append(idle)
+        rl.append(min(band))
+        margin.append(idle - selected)
+    return {"il_db": max(il), "iso_db": min(iso), "rl_db": min(rl), "route_margin_db": min(margin)}
+
+
+def printed(text, name):
+    """The last value printed as 'name = value' in a log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise FigureError(f"{name} was not printed")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise FigureError(f"{name} = {found[-1]} is no number") from None
+    if not math.isfinite(value):
+        raise FigureError(f"{name} = {found[-1]}")
+    return value
+
+
+def power_figures(text):
+    """Worse state of supply power."""
+    return {"bias_mw": max(printed(text, f"bias_sel{state}_mw") for state in STATES)}
+
+
+def settle_time(time, sel, biased, idle, threshold, low=0.3, share=0.9):
+    """Time from each sel edge until the newly biased feed is within 10% of its final swing and the
+    newly idle feed is below low volts; the slowest edge."""
+    edges = [index for index in range(1, len(time)) if (sel[index - 1] - threshold) * (sel[index] - threshold) < 0]
+    if not edges:
+        raise FigureError("sel never crosses its threshold")
+    edges.append(len(time))
+    slowest = 0.0
+    for start, stop in zip(edges, edges[1:]):
+        rising = sel[start] > threshold
+        on, off = (biased, idle) if rising else (idle, biased)
+        before, after = on[start - 1], on[stop - 1]
+        target = before + share * (after - before)
+        done = None
+        for index in range(start, stop):
+            if (on[index] - target) * (after - before) >= 0 and all(
+                    (on[later] - target) * (after - before) >= 0 for later in range(index, stop)) and all(
+                    off[later] < low for later in range(index, stop)):
+                done = index
+                break
+        if done is None:
+            raise FigureError(f"no settling after the edge at {time[start]:g} s")
+        cross = time[start - 1] + (threshold - sel[start - 1]) * (time[start] - time[start - 1]) / (sel[start] - sel[start - 1])
+        slowest = max(slowest, time[done] - cross)
+    return slowest
+
+
+def tone_amplitude(time, values, start, stop, frequency=FREQUENCY):
+    """Amplitude of one frequency over the whole cycles between start and stop, from uniform samples."""
+    picked = [(t, v) for t, v in zip(time, values) if start <= t < stop]
+    cycles = int((stop - start) * frequency + 1e-6)
+    picked = [(t, v) for t, v in picked if t < start + cycles / frequency]
+    if cycles < 1 or len(picked) < 8 * cycles:
+        raise FigureError(f"too few samples between {start:g} and {stop:g} s")
+    mean = sum(v for _, v in picked) / len(picked)
+    real = sum((v - mean) * math.cos(2 * math.pi * frequency * t) for t, v in picked)
+    imaginary = sum((v - mean) * math.sin(2 * math.pi * frequency * t) for t, v in picked)
+    return 2 * math.hypot(real, imaginary) / len(picked)
+
+
+def system_figures(table, windows, threshold):
+    """Worst routing margin over the tone windows, each (start, stop, selected throw, idle throw), and the
+    slowest settling after a sel edge."""
+    for name in ("v(sel)", "v(xdut.ftx)", "v(xdut.frx)", "v(tx)", "v(rx)"):
+        if name not in table:
+            raise FigureError(f"{name} is missing from the waveform")
+    if not windows:
+        raise FigureError("no tone window")
+    time = table["scale"]
+    margin = min(20 * math.log10(tone_amplitude(time, table[f"v({selected})"], start, stop)
+                                 / tone_amplitude(time, table[f"v({idle})"], start, stop))
+                 for start, stop, selected, idle in windows)
+    settle = settle_time(time, table["v(sel)"], table["v(xdut.ftx)"], table["v(xdut.frx)"], threshold)
+    return {"route_margin_db": margin, "settle_ns": settle * 1e9}
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise FigureError("usage: figures.py sparam|power")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    kind = argv[1]
+    if kind == "sparam":
+        figures = sparam_figures({state: read_table(folder / f"sparam_sel{state}.txt") for state in STATES})
+    elif kind == "power":
+        figures = power_figures((folder / "run.log").read_text() if (folder / "run.log").is_file() else "")
+    else:
+        raise FigureError(f"unknown bench {kind}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except FigureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Trim and system benches of PORTIS: the SAR search through d_cosim at the sort condition, then
+the arms at the corner with the code held, in one ngspice run so that one mismatch draw serves both."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import FigureError, STATES, printed, read_table, system_figures  # noqa: E402
+
+SORT_VDD = 1.2
+SORT_TEMP = 27
+IREF = 100e-6
+CLOCK_PERIOD = 100e-9
+START = 3 * CLOCK_PERIOD
+TRIM_OFF = START + 6 * CLOCK_PERIOD
+IL_LIMIT = 3.0
+CODES = range(1, 16)
+TONE_FREQUENCY = 50e9
+TONE_AMPLITUDE = 0.2
+TONE_WINDOW = 2e-9
+SETTLE_ALLOWANCE = 8e-9
+SEL_EDGES = (10e-9, 30e-9)
+SAMPLE = 1e-12
+
+CIRCUIT = """\
+.include {header}
+.include {netlist}
+.include {root}/spice/portis.sp
+
+.param trim=1 sel=0 set3=0 set2=0 set1=0 set0=0 run=1 tone=0
+vdd vdd 0 {{vdd}}
+xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
+
+* sort controls through 1 kohm; the clock has 200 ps edges
+vtrim trim_src 0 pwl(0 {{trim*vdd}} {trim_off} {{trim*vdd}} {trim_off_end} 0)
+xrtrim trim_src trim_en 0 rppd w=1u l=3.7u
+iref iref 0 pwl(0 {{trim*{iref}}} {trim_off} {{trim*{iref}}} {iref_off_end} 0)
+xrref iref 0 0 rhigh w=0.5u l=370u
+vclk clk_src 0 pulse(0 {{run*vdd}} 0 200p 200p {half} {period})
+xrclk clk_src clk 0 rppd w=1u l=3.7u
+vrst rst_src 0 pwl(0 0 {reset} 0 {reset_end} {{run*vdd}})
+vstart start_src 0 pwl(0 0 {start} 0 {start_rise} {{run*vdd}} {start_high} {{run*vdd}} {start_fall} 0)
+
+* sar through d_cosim
+asar_in [clk_src rst_src start_src sat] [dclk drst dstart dsat] to_sar
+asar [dclk drst dstart dsat] [dcode3 dcode2 dcode1 dcode0 ddone dnosat] sar
+asar_out [dcode3 dcode2 dcode1 dcode0 ddone dnosat] [sar3 sar2 sar1 sar0 done nosat] from_sar
+.model to_sar adc_bridge in_low=0.4 in_high=0.8 rise_delay=10p fall_delay=10p
+.model from_sar dac_bridge out_low=0 out_high={sort_vdd} out_undef=0.6 input_load=1f t_rise=100p t_fall=100p
+.model sar d_cosim simulation="{library}" delay=10p
+xsatload sat satb vdd 0 bench_inverter
+
+* code pins: sar output in series with a held setting, then 1 kohm
+vset3 hold3 sar3 {{set3*vdd}}
+vset2 hold2 sar2 {{set2*vdd}}
+vset1 hold1 sar1 {{set1*vdd}}
+vset0 hold0 sar0 {{set0*vdd}}
+xrc3 hold3 code3 0 rppd w=1u l=3.7u
+xrc2 hold2 code2 0 rppd w=1u l=3.7u
+xrc1 hold1 code1 0 rppd w=1u l=3.7u
+xrc0 hold0 code0 0 rppd w=1u l=3.7u
+
+* sel, 200 ps edges through 1 kohm
+vsel sel_src 0 {sel_source}
+xrsel sel_src sel 0 rppd w=1u l=3.7u
+
+* rf ports
+{rf}
+
+.subckt bench_inverter a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends bench_inverter
+"""
+
+SPARAM_PORTS = """\
+vant ant 0 dc 0 ac 1 portnum 1 z0 50
+vtx tx 0 dc 0 ac 0 portnum 2 z0 50
+vrx rx 0 dc 0 ac 0 portnum 3 z0 50"""
+
+TONE_PORTS = """\
+* 50 GHz tone from 50 ohm, on only in the windows
+vtone tone_src 0 pwl({tone})
+xrant tone_src ant 0 rppd w=4u l=0.72u
+xrtx tx 0 0 rppd w=4u l=0.72u
+xrrx rx 0 0 rppd w=4u l=0.72u"""
+
+ARM_BASE = "@q.xdut.xcore.xarm_{arm}.xq{device}.qnpn13g2[ib]"
+
+
+def sort_search(sweep=True):
+    """Control lines: the SAR at the sort condition, then an exhaustive sweep of the replica there."""
+    lines = [
+        f"alterparam vdd={SORT_VDD}", "alterparam trim=1", "alterparam run=1", "reset", f"option temp={SORT_TEMP}",
+        f"tran 0.2n {TRIM_OFF + 20e-9:.4g} 0 2n",
+        f"meas tran sar_code3 find v(code3) at={START + 5.5 * CLOCK_PERIOD:.4g}",
+        f"meas tran sar_code2 find v(code2) at={START + 5.5 * CLOCK_PERIOD:.4g}",
+        f"meas tran sar_code1 find v(code1) at={START + 5.5 * CLOCK_PERIOD:.4g}",
+        f"meas tran sar_code0 find v(code0) at={START + 5.5 * CLOCK_PERIOD:.4g}",
+        f"meas tran sar_done find v(done) at={START + 5.5 * CLOCK_PERIOD:.4g}",
+        f"meas tran sar_nosat find v(nosat) at={START + 5.5 * CLOCK_PERIOD:.4g}",
+        "meas tran col_max max v(xdut.col)",
+        "meas tran vth_max max v(xdut.vth)",
+        "meas tran sort_vdd_min min v(vdd)",
+        *sum(([f"let held = sar_code{bit} gt {SORT_VDD / 2}", f"set held{bit} = \"$&held\""] for bit in range(4)), []),
+        "destroy all",
+        "alterparam run=0",
+    ]
+    for code in CODES if sweep else ():
+        lines += set_code(code) + ["reset", f"option temp={SORT_TEMP}", "op",
+                                   f"let sweep_col = v(xdut.col)", f"let sweep_vth = v(xdut.vth)",
+                                   f"echo \"sweep_col_{code} = $&sweep_col\"", f"echo \"sweep_vth_{code} = $&sweep_vth\"",
+                                   "destroy all"]
+    return lines
+
+
+def set_code(code):
+    return [f"alterparam set{bit}={(code >> bit) & 1}" for bit in range(4)]
+
+
+def corner_sparam(code, label, vdd, temp):
+    """Control lines: both states at the corner with the code held (None: the search result), base current and insertion loss at 50 GHz."""
+    held = [f"alterparam set{bit}=$held{bit}" for bit in range(4)]
+    lines = (held if code is None else set_code(code)) + [f"alterparam vdd={vdd}", "alterparam trim=0", "alterparam run=0"]
+    for state in STATES:
+        arm = "rx" if state == 0 else "tx"
+        lines += [f"alterparam sel={state}", "reset", f"option temp={temp}", "op",
+                  "let seen = " + " + ".join(f"(v(code{bit}) gt {vdd / 2})*{1 << bit}" for bit in range(4)),
+                  f"echo \"{label}_seen_sel{state} = $&seen\"",
+                  "let base = " + " + ".join(ARM_BASE.format(arm=arm, device=device) for device in (1, 2, 3)),
+                  f"echo \"{label}_ib_sel{state} = $&base\"",
+                  "destroy all", "reset", f"option temp={temp}",
+                  "sp lin 1 50e9 50e9",
+                  f"let transmission = {'s_2_1' if state == 0 else 's_3_1'}",
+                  "let loss = -db(transmission)",
+                  f"echo \"{label}_il_sel{state} = $&loss\"", "destroy all"]
+    return lines
+
+
+def exhaustive_code(col, vth):
+    """Smallest code whose collector lies below the threshold; 15 where none does."""
+    for code in CODES:
+        if code not in col or code not in vth:
+            raise FigureError(f"code {code} is missing from the sweep")
+        if col[code] < vth[code]:
+            return code
+    return 15
+
+
+def sar_result(text, vdd):
+    bits = [printed(text, f"sar_code{bit}") > vdd / 2 for bit in range(4)]
+    if printed(text, "sar_done") < vdd / 2:
+        raise FigureError("the search never finished")
+    return sum(bit << index for index, bit in enumerate(bits)), printed(text, "sar_nosat") > vdd / 2
+
+
+def arm_figures(text, label):
+    """Worse-state insertion loss and the smaller biased-arm base current, and the code that the arms saw."""
+    loss = max(printed(text, f"{label}_il_sel{state}") for state in STATES)
+    base = min(printed(text, f"{label}_ib_sel{state}") for state in STATES)
+    seen = {int(round(printed(text, f"{label}_seen_sel{state}"))) for state in STATES}
+    return loss, base * 1e6, seen
+
+
+def deck(root, control, rf, sel_source, vdd):
+    half = CLOCK_PERIOD / 2 - 200e-12
+    circuit = CIRCUIT.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root, iref=IREF,
+        half=f"{half:.4g}", period=f"{CLOCK_PERIOD:.4g}", reset=f"{20e-9:.4g}", reset_end=f"{20.2e-9:.4g}",
+        start=f"{START - CLOCK_PERIOD / 4:.4g}", start_rise=f"{START - CLOCK_PERIOD / 4 + 0.2e-9:.4g}",
+        start_high=f"{START + CLOCK_PERIOD / 4:.4g}", start_fall=f"{START + CLOCK_PERIOD / 4 + 0.2e-9:.4g}", sort_vdd=SORT_VDD, trim_off=f"{TRIM_OFF:.4g}",
+        trim_off_end=f"{TRIM_OFF + 0.2e-9:.4g}", iref_off_end=f"{TRIM_OFF + 1e-9:.4g}", library=f"{root}/build/cosim/portis_sar_cosim.so",
+        sel_source=sel_source, rf=rf)
+    return "PORTIS trim search and arms at the corner\n" + circuit + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def simulate(folder, text):
+    (folder / "bench.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=1500)
+    log = done.stdout + done.stderr
+    (folder / "bench.log").write_text(log)
+    if done.returncode != 0:
+        raise FigureError(f"ngspice exited with {done.returncode}; see {folder}/bench.log")
+    return log
+
+
+def trim(folder, root, vdd, temp, monte_carlo):
+    control = ["set num_threads=1"] + sort_search() + corner_sparam(None, "trim", vdd, temp) + corner_sparam(15, "full", vdd, temp)
+    text = simulate(folder, deck(root, control, SPARAM_PORTS, "{sel*vdd}", vdd))
+    code, nosat = sar_result(text, SORT_VDD)
+    sweep = exhaustive_code({c: printed(text, f"sweep_col_{c}") for c in CODES}, {c: printed(text, f"sweep_vth_{c}") for c in CODES})
+    il_trim, ib_trim, seen = arm_figures(text, "trim")
+    il_full, ib_full, _ = arm_figures(text, "full")
+    print(f"sar_code = {code}")
+    print(f"sar_nosat = {int(nosat)}")
+    print(f"sweep_code = {sweep}")
+    print(f"arms_code = {' '.join(map(str, sorted(seen)))}")
+    if seen != {code}:
+        raise FigureError(f"the arms saw code {sorted(seen)} where the search gave {code}")
+    print(f"ib_fs_ua = {ib_full:.6g}")
+    print(f"ib_trim_ua = {ib_trim:.6g}")
+    if monte_carlo:
+        print(f"il_trim_db = {il_trim:.6g}")
+        print(f"il_pass = {int(il_trim <= IL_LIMIT)}")
+    else:
+        print(f"code_error = {abs(code - sweep)}")
+        print(f"col_max_v = {printed(text, 'col_max'):.6g}")
+        print(f"il_delta_db = {il_trim - il_full:.6g}")
+
+
+def tone_source(windows):
+    """PWL points of a 50 GHz tone that is on only inside the windows."""
+    points, steps = ["0 0"], 20
+    for start, stop in windows:
+        cycles = int(round((stop - start) * TONE_FREQUENCY))
+        points.append(f"{start:.6g} 0")
+        for step in range(1, cycles * steps + 1):
+            time = start + step / (steps * TONE_FREQUENCY)
+            points.append(f"{time:.6g} {TONE_AMPLITUDE * math.sin(2 * math.pi * step / steps):.5g}")
+    return "\n+ ".join(points)
+
+
+def system(folder, root, vdd, temp):
+    windows = [(edge + SETTLE_ALLOWANCE, edge + SETTLE_ALLOWANCE + TONE_WINDOW) for edge in (0, *SEL_EDGES)]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + sort_search(sweep=False)
+    control += [f"alterparam set{bit}=$held{bit}" for bit in range(4)]
+    # gear stalls in the saturated npn13G2 once the tone starts, so this transient runs with trap
+    control += [f"alterparam vdd={vdd}", "alterparam trim=0", "alterparam run=0", "reset", f"option temp={temp}",
+                "option method=trap", f"tran {SAMPLE:.4g} {windows[-1][1] + 1e-9:.4g} 0 5p",
+                "linearize v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)",
+                "wrdata system_wave.txt v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)"]
+    sel = " ".join(f"{edge:.4g} {level * vdd} {edge + 0.2e-9:.4g} {(1 - level) * vdd}" for edge, level in zip(SEL_EDGES, (0, 1)))
+    rf = TONE_PORTS.format(tone=tone_source(windows))
+    text = simulate(folder, deck(root, control, rf, f"pwl(0 0 {sel})", vdd))
+    code, nosat = sar_result(text, SORT_VDD)
+    measured = [(start + 0.5e-9, stop, *(("tx", "rx") if index % 2 == 0 else ("rx", "tx"))) for index, (start, stop) in enumerate(windows)]
+    figures = system_figures(read_table(folder / "system_wave.txt"), measured, vdd / 2)
+    print(f"sar_code = {code}")
+    print(f"sar_nosat = {int(nosat)}")
+    print(f"col_max_v = {printed(text, 'col_max'):.6g}")
+    print(f"vth_max_v = {printed(text, 'vth_max'):.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("trim", "trim_mc", "system"):
+        raise FigureError("usage: portis_bench.py trim|trim_mc|system")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    root = Path.cwd().resolve()
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    if argv[1] == "system":
+        system(folder, root, vdd, temp)
+    else:
+        trim(folder, root, vdd, temp, argv[1] == "trim_mc")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (FigureError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,46 @@
+PORTIS S-parameters, both states, full-scale code
+.include spice/portis.sp
+
+.param sel=0
+vdd vdd 0 {vdd}
+xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
+
+* control pins through 1 kohm
+vsel sel_src 0 {sel*vdd}
+xrsel sel_src sel 0 rppd w=1u l=3.7u
+vcode code_src 0 {vdd}
+xrc3 code_src code3 0 rppd w=1u l=3.7u
+xrc2 code_src code2 0 rppd w=1u l=3.7u
+xrc1 code_src code1 0 rppd w=1u l=3.7u
+xrc0 code_src code0 0 rppd w=1u l=3.7u
+
+* trim circuits idle
+vtrim trim_src 0 0
+xrtrim trim_src trim_en 0 rppd w=1u l=3.7u
+vclk clk_src 0 0
+xrclk clk_src clk 0 rppd w=1u l=3.7u
+iref iref 0 0
+xload sat satb vdd 0 bench_inverter
+
+* rf ports
+vant ant 0 dc 0 ac 1 portnum 1 z0 50
+vtx tx 0 dc 0 ac 0 portnum 2 z0 50
+vrx rx 0 dc 0 ac 0 portnum 3 z0 50
+
+.subckt bench_inverter a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends bench_inverter
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach state 0 1
+  alterparam sel=$state
+  reset
+  sp lin 81 30e9 70e9
+  wrdata sparam_sel{$state}.txt s_1_1 s_2_1 s_3_1
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,93 @@
+portis_steer: truth table, feed hold and idle current
+.include spice/portis_steer.sp
+.param vdd=1.2
+
+vsup vdd 0 dc {vdd}
+vsense vdd vdd_steer dc 0
+
+* control inputs through 1 kohm, 100 ps edges, 5 us per state
+vsel sel_src 0 pwl(0 0 10u 0 10.0001u {vdd} 20u {vdd} 20.0001u 0)
+vcode3 code3_src 0 pwl(0 {vdd} 5u {vdd} 5.0001u 0 15u 0 15.0001u {vdd})
+vcode2 code2_src 0 pwl(0 0 5u 0 5.0001u {vdd} 15u {vdd} 15.0001u 0)
+vcode1 code1_src 0 pwl(0 {vdd} 5u {vdd} 5.0001u 0 15u 0 15.0001u {vdd})
+vcode0 code0_src 0 pwl(0 0 5u 0 5.0001u {vdd} 15u {vdd} 15.0001u 0)
+xrsel sel_src sel 0 rppd w=1u l=3.6u $ 1.0 kohm at typical
+xrcode3 code3_src code3 0 rppd w=1u l=3.6u
+xrcode2 code2_src code2 0 rppd w=1u l=3.6u
+xrcode1 code1_src code1 0 rppd w=1u l=3.6u
+xrcode0 code0_src code0 0 rppd w=1u l=3.6u
+
+xdut vdd_steer 0 sel code3 code2 code1 code0 gtx_n3 gtx_n2 gtx_n1 gtx_n0
++ grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_steer
+
+* tx array, 6 um unit, 2^i units per bit
+xatx3 ftx gtx_n3 vdd vdd sg13_lv_pmos w=6u l=0.13u m=8
+xatx2 ftx gtx_n2 vdd vdd sg13_lv_pmos w=6u l=0.13u m=4
+xatx1 ftx gtx_n1 vdd vdd sg13_lv_pmos w=6u l=0.13u m=2
+xatx0 ftx gtx_n0 vdd vdd sg13_lv_pmos w=6u l=0.13u m=1
+
+* rx array
+xarx3 frx grx_n3 vdd vdd sg13_lv_pmos w=6u l=0.13u m=8
+xarx2 frx grx_n2 vdd vdd sg13_lv_pmos w=6u l=0.13u m=4
+xarx1 frx grx_n1 vdd vdd sg13_lv_pmos w=6u l=0.13u m=2
+xarx0 frx grx_n0 vdd vdd sg13_lv_pmos w=6u l=0.13u m=1
+
+* tx arm: bypass, feed and base
+xctx ftx 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xrtx ftx btx 0 rppd w=1u l=3.6u
+xqtx btx btx 0 0 npn13G2 Nx=10 selft=0
+
+* rx arm
+xcrx frx 0 cap_cmim w=36.5u l=36.5u
+xrrx frx brx 0 rppd w=1u l=3.6u
+xqrx brx brx 0 0 npn13G2 Nx=10 selft=0
+
+.control
+save vdd sel ftx frx gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 vsense#branch vsup#branch
+tran 1n 25u 0 20n
+
+let vhalf = 0.5*v(vdd)[0]
+
+* gate and feed levels in each state
+foreach node gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx
+  meas tran sel0_code1010_$node find v($node) at=4.9u
+  meas tran sel0_code0101_$node find v($node) at=9.9u
+  meas tran sel1_code0101_$node find v($node) at=14.9u
+  meas tran sel1_code1010_$node find v($node) at=19.9u
+end
+
+* logic check against nand(code, enable)
+let truth_errors = 0
+foreach bit 3 2 1 0
+  let odd = $bit - 2*floor($bit/2)
+  let truth_errors = truth_errors + abs((sel0_code1010_gtx_n$bit gt vhalf) - 1) + abs((sel0_code1010_grx_n$bit gt vhalf) - (1 - odd))
+  let truth_errors = truth_errors + abs((sel0_code0101_gtx_n$bit gt vhalf) - 1) + abs((sel0_code0101_grx_n$bit gt vhalf) - odd)
+  let truth_errors = truth_errors + abs((sel1_code0101_gtx_n$bit gt vhalf) - odd) + abs((sel1_code0101_grx_n$bit gt vhalf) - 1)
+  let truth_errors = truth_errors + abs((sel1_code1010_gtx_n$bit gt vhalf) - (1 - odd)) + abs((sel1_code1010_grx_n$bit gt vhalf) - 1)
+end
+print truth_errors
+
+* feed hold: rx falls at 10 us, tx at 20 us
+meas tran frx_fall trig v(frx) val=1.0 fall=1 td=9.9u targ v(frx) val=0.3 fall=1 td=9.9u
+meas tran ftx_fall trig v(ftx) val=1.0 fall=1 td=19.9u targ v(ftx) val=0.3 fall=1 td=19.9u
+meas tran frx_hold trig v(sel) val=$&vhalf rise=1 td=9.9u targ v(frx) val=0.3 fall=1 td=9.9u
+meas tran ftx_hold trig v(sel) val=$&vhalf fall=1 td=19.9u targ v(ftx) val=0.3 fall=1 td=19.9u
+let frx_fall_ns = frx_fall*1e9
+let ftx_fall_ns = ftx_fall*1e9
+let frx_hold_ns = frx_hold*1e9
+let ftx_hold_ns = ftx_hold*1e9
+print frx_fall_ns ftx_fall_ns frx_hold_ns ftx_hold_ns
+
+* idle current of the block, and all supply current for reference
+meas tran idd_sel0 avg i(vsense) from=23u to=25u
+meas tran idd_sel1 avg i(vsense) from=13u to=15u
+meas tran isup_sel0 avg i(vsup) from=23u to=25u
+meas tran isup_sel1 avg i(vsup) from=13u to=15u
+let idd_sel0_na = idd_sel0*1e9
+let idd_sel1_na = idd_sel1*1e9
+let isup_sel0_ua = -isup_sel0*1e6
+let isup_sel1_ua = -isup_sel1*1e6
+print idd_sel0_na idd_sel1_na isup_sel0_ua isup_sel1_ua
+.endc
+
+.end

@@ -1,0 +1,25 @@
+* portis: 50 GHz spdt antenna switch macro
+
+.subckt portis ant tx rx vdd vss sel code3 code2 code1 code0 trim_en clk iref sat
+xlines ant tx rx vss portis_lines
+xcore tx rx vdd vss gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_core
+xsteer vdd vss sel code3 code2 code1 code0 gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_steer
+xreplica vdd vss trim_en code3 code2 code1 code0 iref col vth portis_replica
+xcomparator vdd vss trim_en clk col vth sat portis_comparator
+
+* estimated wire loads, removed for a block once it is drawn
+cwire_tx tx vss 5f
+cwire_rx rx vss 5f
+cwire_ftx ftx vss 4f
+cwire_frx frx vss 4f
+cwire_gtx3 gtx_n3 vss 3f
+cwire_gtx2 gtx_n2 vss 3f
+cwire_gtx1 gtx_n1 vss 3f
+cwire_gtx0 gtx_n0 vss 3f
+cwire_grx3 grx_n3 vss 3f
+cwire_grx2 grx_n2 vss 3f
+cwire_grx1 grx_n1 vss 3f
+cwire_grx0 grx_n0 vss 3f
+cwire_col col vss 3f
+cwire_vth vth vss 3f
+.ends portis

@@ -1,0 +1,239 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import figures  # noqa: E402
+import portis_bench  # noqa: E402
+
+
+def write_sparam(folder, state, selected_db, idle_db, return_db):
+    """A flat response: selected and idle transmission and s11 at the given losses over 30 to 70 GHz."""
+    lines = ["frequency s_1_1 s_2_1 s_3_1"]
+    s11 = 10 ** (-return_db / 20)
+    selected = 10 ** (-selected_db / 20)
+    idle = 10 ** (-idle_db / 20)
+    s21, s31 = (selected, idle) if state == 0 else (idle, selected)
+    for step in range(81):
+        frequency = 30e9 + step * 0.5e9
+        lines.append(f"{frequency:.6e} {s11:.9e} 0 {s21:.9e} 0 {s31:.9e} 0")
+    path = Path(folder) / f"sparam_sel{state}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def tables(folder):
+    return {state: figures.read_table(Path(folder) / f"sparam_sel{state}.txt") for state in figures.STATES}
+
+
+class SparamFigures(unittest.TestCase):
+    def test_known_answer(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_sparam(folder, 0, 1.5, 20.0, 10.0)
+            write_sparam(folder, 1, 1.5, 20.0, 10.0)
+            result = figures.sparam_figures(tables(folder))
+        self.assertAlmostEqual(result["il_db"], 1.5, places=6)
+        self.assertAlmostEqual(result["iso_db"], 20.0, places=6)
+        self.assertAlmostEqual(result["rl_db"], 10.0, places=6)
+        self.assertAlmostEqual(result["route_margin_db"], 18.5, places=6)
+
+    def test_imaginary_part_counts(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_sparam(folder, 0, 1.0, 20.0, 10.0)
+            rows = [line.split() for line in path.read_text().splitlines()]
+            for row in rows[1:]:
+                row[3], row[4] = "0.6", "0.6"
+            path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+            write_sparam(folder, 1, 1.0, 20.0, 10.0)
+            result = figures.sparam_figures(tables(folder))
+        self.assertAlmostEqual(result["il_db"], -20 * math.log10(math.hypot(0.6, 0.6)), places=6)
+
+    def test_worse_state_in_both_orders(self):
+        for better, worse in ((0, 1), (1, 0)):
+            with tempfile.TemporaryDirectory() as folder:
+                write_sparam(folder, better, 1.2, 25.0, 12.0)
+                write_sparam(folder, worse, 2.4, 14.0, 9.0)
+                result = figures.sparam_figures(tables(folder))
+            self.assertAlmostEqual(result["il_db"], 2.4, places=6)
+            self.assertAlmostEqual(result["iso_db"], 14.0, places=6)
+            self.assertAlmostEqual(result["rl_db"], 9.0, places=6)
+            self.assertAlmostEqual(result["route_margin_db"], 11.6, places=6)
+
+    def test_swapped_ports_show_as_no_margin(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_sparam(folder, 0, 1.5, 20.0, 10.0)
+            write_sparam(folder, 1, 20.0, 1.5, 10.0)
+            result = figures.sparam_figures(tables(folder))
+        self.assertLess(result["route_margin_db"], 0)
+
+    def test_missing_state_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_sparam(folder, 0, 1.5, 20.0, 10.0)
+            with self.assertRaises(figures.FigureError):
+                tables(folder)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_sparam(folder, 0, 1.5, 20.0, 10.0)
+            write_sparam(folder, 1, 1.5, 20.0, 10.0)
+            path.write_text(path.read_text().replace("e+10", "e+1O", 3))
+            with self.assertRaises(figures.FigureError):
+                tables(folder)
+
+    def test_short_sweep_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for state in figures.STATES:
+                path = write_sparam(folder, state, 1.5, 20.0, 10.0)
+                lines = path.read_text().splitlines()
+                path.write_text("\n".join(lines[:50]) + "\n")
+            with self.assertRaises(figures.FigureError):
+                figures.sparam_figures(tables(folder))
+
+
+class PowerFigures(unittest.TestCase):
+    def test_worse_state_in_both_orders(self):
+        for first, second in ((0.7, 0.9), (0.9, 0.7)):
+            text = f"bias_sel0_mw = {first}\nbias_sel1_mw = {second}\n"
+            self.assertEqual(figures.power_figures(text)["bias_mw"], 0.9)
+
+    def test_missing_state_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.power_figures("bias_sel0_mw = 0.7\n")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.power_figures("bias_sel0_mw = 0.7\nbias_sel1_mw = nan\n")
+
+
+class SettleTime(unittest.TestCase):
+    def waveform(self, delay_on, delay_off):
+        """sel rises at 10 ns; the biased feed steps up delay_on later, the idle one falls delay_off later."""
+        time = [step * 0.1e-9 for step in range(400)]
+        sel = [1.2 if t >= 10e-9 else 0.0 for t in time]
+        tx = [0.95 if t >= 10e-9 + delay_on else 0.0 for t in time]
+        rx = [0.0 if t >= 10e-9 + delay_off else 0.95 for t in time]
+        return time, sel, tx, rx
+
+    def test_known_answer(self):
+        time, sel, tx, rx = self.waveform(2e-9, 1e-9)
+        self.assertAlmostEqual(figures.settle_time(time, sel, tx, rx, 0.6) * 1e9, 2.05, places=2)
+
+    def test_slower_of_the_two_feeds_in_both_orders(self):
+        time, sel, tx, rx = self.waveform(1e-9, 4e-9)
+        self.assertAlmostEqual(figures.settle_time(time, sel, tx, rx, 0.6) * 1e9, 4.05, places=2)
+        time, sel, tx, rx = self.waveform(4e-9, 1e-9)
+        self.assertAlmostEqual(figures.settle_time(time, sel, tx, rx, 0.6) * 1e9, 4.05, places=2)
+
+    def test_swapped_feeds_fail(self):
+        time, sel, tx, rx = self.waveform(2e-9, 1e-9)
+        with self.assertRaises(figures.FigureError):
+            figures.settle_time(time, sel, rx, tx, 0.6)
+
+    def test_no_edge_fails(self):
+        time, _, tx, rx = self.waveform(2e-9, 1e-9)
+        with self.assertRaises(figures.FigureError):
+            figures.settle_time(time, [0.0] * len(time), tx, rx, 0.6)
+
+
+def tone_table(tx_amplitude, rx_amplitude, offset=0.0):
+    """sel rises at 10 ns and the feeds follow 1 ns later; 50 GHz tones on tx and rx over a slow offset."""
+    time = [step * 1e-12 for step in range(30000)]
+    sel = [1.2 if t >= 10e-9 else 0.0 for t in time]
+    tx = [0.95 if t >= 11e-9 else 0.0 for t in time]
+    rx = [0.0 if t >= 11e-9 else 0.95 for t in time]
+    drift = [offset * (1 - math.exp(-t / 5e-9)) for t in time]
+    tone = [math.sin(2 * math.pi * 50e9 * t + 0.3) for t in time]
+    return {"scale": time, "v(sel)": sel, "v(xdut.ftx)": tx, "v(xdut.frx)": rx,
+            "v(tx)": [tx_amplitude * w + d for w, d in zip(tone, drift)],
+            "v(rx)": [rx_amplitude * w - d for w, d in zip(tone, drift)]}
+
+
+class SystemFigures(unittest.TestCase):
+    def test_tone_amplitude_known_answer_over_drift(self):
+        table = tone_table(0.2, 0.02, offset=0.05)
+        self.assertAlmostEqual(figures.tone_amplitude(table["scale"], table["v(tx)"], 2e-9, 4e-9), 0.2, delta=0.004)
+        self.assertAlmostEqual(figures.tone_amplitude(table["scale"], table["v(rx)"], 2e-9, 4e-9), 0.02, delta=0.004)
+
+    def test_route_margin_is_the_worst_window_in_both_orders(self):
+        table = tone_table(0.2, 0.02)
+        windows = [(2e-9, 4e-9, "tx", "rx"), (20e-9, 22e-9, "tx", "rx")]
+        self.assertAlmostEqual(figures.system_figures(table, windows, 0.6)["route_margin_db"], 20.0, delta=0.05)
+        for order in ((windows[0], (20e-9, 22e-9, "rx", "tx")), ((20e-9, 22e-9, "rx", "tx"), windows[0])):
+            self.assertAlmostEqual(figures.system_figures(table, list(order), 0.6)["route_margin_db"], -20.0, delta=0.05)
+
+    def test_settle_from_the_waveform(self):
+        table = tone_table(0.2, 0.02)
+        result = figures.system_figures(table, [(2e-9, 4e-9, "tx", "rx")], 0.6)
+        self.assertAlmostEqual(result["settle_ns"], 1.0, delta=0.01)
+
+    def test_missing_trace_or_window_fails(self):
+        table = tone_table(0.2, 0.02)
+        del table["v(rx)"]
+        with self.assertRaises(figures.FigureError):
+            figures.system_figures(table, [(2e-9, 4e-9, "tx", "rx")], 0.6)
+        with self.assertRaises(figures.FigureError):
+            figures.system_figures(tone_table(0.2, 0.02), [], 0.6)
+
+    def test_short_window_fails(self):
+        table = tone_table(0.2, 0.02)
+        with self.assertRaises(figures.FigureError):
+            figures.tone_amplitude(table["scale"], table["v(tx)"], 2e-9, 2.01e-9)
+
+
+class TrimFigures(unittest.TestCase):
+    def test_exhaustive_code_known_answer(self):
+        vth = {code: 0.35 for code in portis_bench.CODES}
+        col = {code: (1.0 if code < 6 else 0.08) for code in portis_bench.CODES}
+        self.assertEqual(portis_bench.exhaustive_code(col, vth), 6)
+
+    def test_exhaustive_code_none_saturates(self):
+        vth = {code: 0.35 for code in portis_bench.CODES}
+        self.assertEqual(portis_bench.exhaustive_code({code: 1.0 for code in portis_bench.CODES}, vth), 15)
+
+    def test_exhaustive_code_sign(self):
+        vth = {code: 0.35 for code in portis_bench.CODES}
+        col = {code: (0.08 if code < 6 else 1.0) for code in portis_bench.CODES}
+        self.assertEqual(portis_bench.exhaustive_code(col, vth), 1)
+
+    def test_exhaustive_code_missing_fails(self):
+        vth = {code: 0.35 for code in portis_bench.CODES}
+        col = {code: 1.0 for code in range(1, 10)}
+        with self.assertRaises(figures.FigureError):
+            portis_bench.exhaustive_code(col, vth)
+
+    def test_sar_result_bits(self):
+        text = "sar_code3 = 0.01\nsar_code2 = 1.19\nsar_code1 = 1.2\nsar_code0 = 0\nsar_done = 1.2\nsar_nosat = 0\n"
+        self.assertEqual(portis_bench.sar_result(text, 1.2), (6, False))
+
+    def test_sar_result_unfinished_fails(self):
+        text = "sar_code3 = 0\nsar_code2 = 1.2\nsar_code1 = 1.2\nsar_code0 = 0\nsar_done = 0\nsar_nosat = 0\n"
+        with self.assertRaises(figures.FigureError):
+            portis_bench.sar_result(text, 1.2)
+
+    def test_arm_figures_worse_state_in_both_orders(self):
+        for first, second in ((1.4, 1.7), (1.7, 1.4)):
+            text = (f"trim_il_sel0 = {first}\ntrim_il_sel1 = {second}\ntrim_ib_sel0 = 3e-4\ntrim_ib_sel1 = 2e-4\n"
+                    "trim_seen_sel0 = 6\ntrim_seen_sel1 = 6\n")
+            loss, base, seen = portis_bench.arm_figures(text, "trim")
+            self.assertEqual(loss, 1.7)
+            self.assertAlmostEqual(base, 200.0)
+            self.assertEqual(seen, {6})
+
+    def test_arm_figures_missing_fails(self):
+        with self.assertRaises(figures.FigureError):
+            portis_bench.arm_figures("trim_il_sel0 = 1.4\n", "trim")
+
+    def test_tone_source_is_a_sine_in_its_window(self):
+        points = portis_bench.tone_source([(1e-9, 1.1e-9)]).replace("\n+ ", " ").split()
+        values = [float(word) for word in points[1::2]]
+        times = [float(word) for word in points[0::2]]
+        self.assertEqual(len(times), 2 + 5 * 20)
+        self.assertAlmostEqual(max(values), portis_bench.TONE_AMPLITUDE, places=4)
+        self.assertAlmostEqual(min(values), -portis_bench.TONE_AMPLITUDE, places=4)
+        self.assertAlmostEqual(times[-1], 1.1e-9, places=15)
+
+
+if __name__ == "__main__":
+    unittest.main()
