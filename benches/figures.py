@@ -144,7 +144,10 @@ def tone_amplitude(time, values, start, stop, frequency=FREQUENCY):
     mean = sum(v for _, v in picked) / len(picked)
     real = sum((v - mean) * math.cos(2 * math.pi * frequency * t) for t, v in picked)
     imaginary = sum((v - mean) * math.sin(2 * math.pi * frequency * t) for t, v in picked)
-    return 2 * math.hypot(real, imaginary) / len(picked)
+    amplitude = 2 * math.hypot(real, imaginary) / len(picked)
+    if not amplitude > 0:
+        raise FigureError(f"no tone between {start:g} and {stop:g} s")
+    return amplitude
 
 
 def system_figures(table, windows, threshold):

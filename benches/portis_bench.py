@@ -4,6 +4,7 @@ the arms at the corner with the code held, in one ngspice run so that one mismat
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +23,7 @@ CODES = range(1, 16)
 TONE_FREQUENCY = 50e9
 TONE_AMPLITUDE = 0.2
 TONE_WINDOW = 2e-9
+TONE_RAMP = 0.2e-9
 SETTLE_ALLOWANCE = 8e-9
 SEL_EDGES = (10e-9, 30e-9)
 SAMPLE = 1e-12
@@ -83,8 +85,9 @@ vtx tx 0 dc 0 ac 0 portnum 2 z0 50
 vrx rx 0 dc 0 ac 0 portnum 3 z0 50"""
 
 TONE_PORTS = """\
-* 50 GHz tone from 50 ohm, on only in the windows
-vtone tone_src 0 pwl({tone})
+* 50 GHz tone from 50 ohm, on only in the windows; a smooth source, so that it sets no breakpoints
+venvelope envelope 0 pwl({envelope})
+btone tone_src 0 v = v(envelope) * sin(2 * pi * {frequency:g} * time)
 xrant tone_src ant 0 rppd w=4u l=0.72u
 xrtx tx 0 0 rppd w=4u l=0.72u
 xrrx rx 0 0 rppd w=4u l=0.72u"""
@@ -178,26 +181,28 @@ def deck(root, control, rf, sel_source, vdd):
     return "PORTIS trim search and arms at the corner\n" + circuit + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-def simulate(folder, text):
-    (folder / "bench.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=1500)
+def simulate(folder, text, name="bench"):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1500)
     log = done.stdout + done.stderr
-    (folder / "bench.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise FigureError(f"ngspice exited with {done.returncode}; see {folder}/bench.log")
+        raise FigureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
+    stopped = [line for line in log.splitlines() if re.search(r"Timestep too small|simulation\(s\) aborted|^Error", line)]
+    if stopped:
+        raise FigureError(f"ngspice stopped: {stopped[0].strip()[:160]}; see {folder}/{name}.log")
     return log
 
 
 def trim(folder, root, vdd, temp, monte_carlo):
-    control = ["set num_threads=1"] + sort_search() + corner_sparam(None, "trim", vdd, temp) + corner_sparam(15, "full", vdd, temp)
+    control = ["set num_threads=1"] + sort_search(sweep=not monte_carlo)
+    control += corner_sparam(None, "trim", vdd, temp) + corner_sparam(15, "full", vdd, temp)
     text = simulate(folder, deck(root, control, SPARAM_PORTS, "{sel*vdd}", vdd))
     code, nosat = sar_result(text, SORT_VDD)
-    sweep = exhaustive_code({c: printed(text, f"sweep_col_{c}") for c in CODES}, {c: printed(text, f"sweep_vth_{c}") for c in CODES})
     il_trim, ib_trim, seen = arm_figures(text, "trim")
     il_full, ib_full, _ = arm_figures(text, "full")
     print(f"sar_code = {code}")
     print(f"sar_nosat = {int(nosat)}")
-    print(f"sweep_code = {sweep}")
     print(f"arms_code = {' '.join(map(str, sorted(seen)))}")
     if seen != {code}:
         raise FigureError(f"the arms saw code {sorted(seen)} where the search gave {code}")
@@ -207,36 +212,44 @@ def trim(folder, root, vdd, temp, monte_carlo):
         print(f"il_trim_db = {il_trim:.6g}")
         print(f"il_pass = {int(il_trim <= IL_LIMIT)}")
     else:
+        sweep = exhaustive_code({c: printed(text, f"sweep_col_{c}") for c in CODES}, {c: printed(text, f"sweep_vth_{c}") for c in CODES})
+        print(f"sweep_code = {sweep}")
         print(f"code_error = {abs(code - sweep)}")
+        for code_swept in CODES:
+            print(f"sweep_col_{code_swept} = {printed(text, f'sweep_col_{code_swept}'):.6g}")
+        print(f"sweep_vth = {printed(text, 'sweep_vth_15'):.6g}")
         print(f"col_max_v = {printed(text, 'col_max'):.6g}")
         print(f"il_delta_db = {il_trim - il_full:.6g}")
 
 
-def tone_source(windows):
-    """PWL points of a 50 GHz tone that is on only inside the windows."""
-    points, steps = ["0 0"], 20
+def tone_envelope(windows):
+    """PWL points of the tone's amplitude: on inside each window, with TONE_RAMP ramps at both ends."""
+    points = ["0 0"]
     for start, stop in windows:
-        cycles = int(round((stop - start) * TONE_FREQUENCY))
-        points.append(f"{start:.6g} 0")
-        for step in range(1, cycles * steps + 1):
-            time = start + step / (steps * TONE_FREQUENCY)
-            points.append(f"{time:.6g} {TONE_AMPLITUDE * math.sin(2 * math.pi * step / steps):.5g}")
-    return "\n+ ".join(points)
+        points += [f"{start:.6g} 0", f"{start + TONE_RAMP:.6g} {TONE_AMPLITUDE}", f"{stop:.6g} {TONE_AMPLITUDE}",
+                   f"{stop + TONE_RAMP:.6g} 0"]
+    return " ".join(points)
 
 
 def system(folder, root, vdd, temp):
     windows = [(edge + SETTLE_ALLOWANCE, edge + SETTLE_ALLOWANCE + TONE_WINDOW) for edge in (0, *SEL_EDGES)]
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + sort_search(sweep=False)
-    control += [f"alterparam set{bit}=$held{bit}" for bit in range(4)]
-    # gear stalls in the saturated npn13G2 once the tone starts, so this transient runs with trap
-    control += [f"alterparam vdd={vdd}", "alterparam trim=0", "alterparam run=0", "reset", f"option temp={temp}",
-                "option method=trap", f"tran {SAMPLE:.4g} {windows[-1][1] + 1e-9:.4g} 0 5p",
+    sel = " ".join(f"{edge:.4g} {level * vdd} {edge + 0.2e-9:.4g} {(1 - level) * vdd}" for edge, level in zip(SEL_EDGES, (0, 1)))
+    rf = TONE_PORTS.format(envelope=tone_envelope(windows), frequency=TONE_FREQUENCY)
+
+    # search at the sort condition
+    control = ["set num_threads=1"] + sort_search(sweep=False)
+    text = simulate(folder, deck(root, control, rf, f"pwl(0 0 {sel})", vdd), "search")
+    code, nosat = sar_result(text, SORT_VDD)
+
+    # The tone transient is a second ngspice run with the code held on the pins, as after sort.
+    # It stopped on 'timestep too small' in the saturated arm with gear, and with trap at the
+    # default gmin; trap with gmin at 1e-10 runs through.
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
+    control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
+                "option method=trap gmin=1e-10", f"tran {SAMPLE:.4g} {windows[-1][1] + 1e-9:.4g} 0 {SAMPLE:.4g}",
                 "linearize v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)",
                 "wrdata system_wave.txt v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)"]
-    sel = " ".join(f"{edge:.4g} {level * vdd} {edge + 0.2e-9:.4g} {(1 - level) * vdd}" for edge, level in zip(SEL_EDGES, (0, 1)))
-    rf = TONE_PORTS.format(tone=tone_source(windows))
-    text = simulate(folder, deck(root, control, rf, f"pwl(0 0 {sel})", vdd))
-    code, nosat = sar_result(text, SORT_VDD)
+    simulate(folder, deck(root, control, rf, f"pwl(0 0 {sel})", vdd), "tone")
     measured = [(start + 0.5e-9, stop, *(("tx", "rx") if index % 2 == 0 else ("rx", "tx"))) for index, (start, stop) in enumerate(windows)]
     figures = system_figures(read_table(folder / "system_wave.txt"), measured, vdd / 2)
     print(f"sar_code = {code}")

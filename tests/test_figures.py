@@ -176,6 +176,11 @@ class SystemFigures(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.system_figures(tone_table(0.2, 0.02), [], 0.6)
 
+    def test_silent_window_fails(self):
+        table = tone_table(0.2, 0.0)
+        with self.assertRaises(figures.FigureError):
+            figures.system_figures(table, [(2e-9, 4e-9, "tx", "rx")], 0.6)
+
     def test_short_window_fails(self):
         table = tone_table(0.2, 0.02)
         with self.assertRaises(figures.FigureError):
@@ -225,14 +230,15 @@ class TrimFigures(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             portis_bench.arm_figures("trim_il_sel0 = 1.4\n", "trim")
 
-    def test_tone_source_is_a_sine_in_its_window(self):
-        points = portis_bench.tone_source([(1e-9, 1.1e-9)]).replace("\n+ ", " ").split()
-        values = [float(word) for word in points[1::2]]
-        times = [float(word) for word in points[0::2]]
-        self.assertEqual(len(times), 2 + 5 * 20)
-        self.assertAlmostEqual(max(values), portis_bench.TONE_AMPLITUDE, places=4)
-        self.assertAlmostEqual(min(values), -portis_bench.TONE_AMPLITUDE, places=4)
-        self.assertAlmostEqual(times[-1], 1.1e-9, places=15)
+    def test_tone_envelope_is_on_only_in_its_windows(self):
+        words = portis_bench.tone_envelope([(1e-9, 3e-9), (10e-9, 12e-9)]).split()
+        times, values = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+        self.assertEqual(times, sorted(times))
+        self.assertEqual(values[0], 0.0)
+        self.assertEqual(values[-1], 0.0)
+        self.assertEqual(max(values), portis_bench.TONE_AMPLITUDE)
+        self.assertAlmostEqual(times[2], 1e-9 + portis_bench.TONE_RAMP)
+        self.assertEqual(values[times.index(10e-9)], 0.0)
 
 
 if __name__ == "__main__":

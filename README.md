@@ -1,0 +1,69 @@
+# PORTIS
+
+PORTIS is a single-pole double-throw transmit/receive switch macro for the antenna port of a 50 GHz transceiver in IHP SG13G2. The antenna meets two quarter-wave lines at a T-junction. Each line ends at a throw (tx, rx) that has a shunt arm of three npn13G2 devices to ground. A saturated arm shorts its throw, and the quarter wave turns that short into an open at the junction, so the signal takes the other line. Base current comes from a 4-bit binary-weighted PMOS array in triode through rppd feeds. Its code is found once at wafer sort by a successive-approximation search on a replica arm slice and a StrongARM comparator, and is then held on static pins.
+
+```
+                      +------------- portis_lines --------------+
+   ant ---------------+ junction                                |
+                      |   quarter wave ------------ tx ---------+---- tx
+                      |   quarter wave ------------ rx ---------+---- rx
+                      +-----------------------------|------|----+
+                                                    |      |
+   +------------------------ portis_core -----------|------|--------+
+   |  portis_arm tx (3 x npn13G2, 1 pF blocks) -----+      |        |
+   |  portis_arm rx (3 x npn13G2, 1 pF blocks) ------------+        |
+   |  portis_array tx, portis_array rx (15 unit PMOS each)          |
+   +-------------^---------------------------^----------------------+
+                 | gtx_n[3:0], ftx          | grx_n[3:0], frx
+   sel, code --> portis_steer (inverters, NAND2 per bit, feed pull-downs)
+
+   code, trim_en, iref --> portis_replica (slice, test current mirror, vth) --> col, vth
+   clk, trim_en ---------> portis_comparator (StrongARM and SR latch) ------> sat
+   sat, clk -------------> SAR (rtl/portis_sar.sv, at sort) ----------------> code
+```
+
+| sel | biased arm | route |
+|---|---|---|
+| 0 | rx | ant to tx |
+| 1 | tx | ant to rx |
+
+The ports of the top cell (spice/portis.sp) are ant, tx, rx, vdd, vss, sel, code3 to code0, trim_en, clk, iref and sat. The supply is 1.2 V (1.08 V to 1.32 V) over 0 C to 85 C.
+
+## Results
+
+Figures of the sign-off run of `.ci/run` (`signoff run signoff/portis.toml`) at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). Every figure comes from the schematic: transistors of the kit, estimated wire loads, and the lines as ideal lumped elements. Nothing is drawn or extracted yet, and the real-number model is not built. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
+
+## Use
+
+Set up and run the whole circuit at typical (the trim search through d_cosim, then sel toggled with a 50 GHz tone, then the S-parameters):
+
+    make typ
+
+Run every test and the sign-off, as CI does:
+
+    make test
+
+`make test` builds the SAR's Verilator library from source, runs the tests of the project's own measurement code and the SAR in ngspice, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and ends with a line that counts the tests. CI (.ci/run) installs what it needs and calls it.
+
+## Tools
+
+The project needs ngspice 45 with d_cosim, Verilator, Python 3, GNU make, a C++ compiler, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`. `signoff run` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Layout of the project
+
+| folder | holds |
+|---|---|
+| spice/ | one block a file |
+| benches/ | ngspice decks, and the trim and system benches (benches/portis_bench.py) with their figure code (benches/figures.py) |
+| rtl/ | the SAR and its d_cosim wrapper |
+| signoff/ | the configuration, the copied limits file and the pending list |
+| tests/ | tests of the measurement code, the SAR test in ngspice, cases/ and the planted faults in faults/ |
+| doc/ | design review table, trim notes and design failures |
+
+## CI time
+
+CI_TIME
