@@ -218,6 +218,7 @@ def trim(folder, root, vdd, temp, monte_carlo):
         for code_swept in CODES:
             print(f"sweep_col_{code_swept} = {printed(text, f'sweep_col_{code_swept}'):.6g}")
         print(f"sweep_vth = {printed(text, 'sweep_vth_15'):.6g}")
+        print(f"col_sweep_max_v = {max(printed(text, f'sweep_col_{c}') for c in CODES):.6g}")
         print(f"col_max_v = {printed(text, 'col_max'):.6g}")
         print(f"il_delta_db = {il_trim - il_full:.6g}")
 

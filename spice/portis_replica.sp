@@ -34,6 +34,10 @@ xmref iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xmout col iref vdd vdd sg13_lv_pmos w=112u l=0.5u ng=56
 xmoff iref trim_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* idle collector held at vss, so the comparator input never floats
+xinv trim_n trim_en vdd vss portis_replica_inv
+xmcol col trim_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * threshold, iref into 3.5 kohm
 xmvth vth iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xrvth vth vss vss rppd w=1u l=13u
@@ -48,3 +52,8 @@ xpb y b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xna y a mid vss sg13_lv_nmos w=0.5u l=0.13u
 xnb mid b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends portis_replica_nand2
+
+.subckt portis_replica_inv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends portis_replica_inv

@@ -33,7 +33,29 @@ The ports of the top cell (spice/portis.sp) are ant, tx, rx, vdd, vss, sel, code
 
 Figures of the sign-off run of `.ci/run` (`signoff run signoff/portis.toml`) at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). Every figure comes from the schematic: transistors of the kit, estimated wire loads, and the lines as ideal lumped elements. Nothing is drawn or extracted yet, and the real-number model is not built. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature.
 
-RESULTS_TABLE
+| row (specification limit) | typ | slow | fast | source | run |
+|---|---|---|---|---|---|
+| insertion loss at 50 GHz, worse state (at most 3.0 dB) | 1.50 dB | 1.65 dB | 1.41 dB | schematic | sparam |
+| isolation at 50 GHz, worse state (at least 12 dB) | 23.5 dB | 21.7 dB | 25.3 dB | schematic | sparam |
+| antenna return loss, 42 to 58 GHz (at least 8 dB) | 11.1 dB | 11.3 dB | 10.8 dB | schematic | sparam |
+| insertion loss, stretch (at most 2.2 dB, typ) | 1.50 dB | | | schematic | sparam |
+| isolation, stretch (at least 15 dB, typ) | 23.5 dB | | | schematic | sparam |
+| routing margin through the control pins (at least 9 dB, typ) | 22.0 dB | | | schematic | sparam |
+| routing margin, whole circuit after trim (at least 9 dB) | 19.9 dB | 19.5 dB | 21.0 dB | schematic | system |
+| settling after a sel edge (no limit) | 2.29 ns | 1.58 ns | 1.88 ns | schematic | system |
+| bias power at full scale (at most 2 mW, typ) | 0.729 mW | | | schematic | power |
+| trim code against the exhaustive sweep (at most 1 code) | 0 | 0 | 0 | schematic | trim |
+| trimmed code at sort (1.2 V, 27 C) | 3 | 12 | 2 | schematic | trim |
+| insertion loss at the held code less full scale (at most 0.3 dB) | 0.027 dB | 0.003 dB | 0.037 dB | schematic | trim |
+| arm base current, full scale (reported) | 607 uA | 305 uA | 1055 uA | schematic | trim |
+| arm base current, trimmed (reported) | 282 uA | 284 uA | 380 uA | schematic | trim |
+| trim yield, 40 mismatch samples (at least 0.95, slow) | | 1.00 | | schematic | trim_mc |
+| base current spread over mismatch, full scale (sigma/mean, reported) | | 0.73% | | schematic | trim_mc |
+| base current spread over mismatch, trimmed (sigma/mean, reported) | | 3.3% | | schematic | trim_mc |
+| model insertion loss against the transistors (at most 0.3 dB) | not built | | | | model |
+| logic bench, reset test and flow rows | not built | | | | sar_bench, sar_reset, sar_flow |
+
+The sort trim reduces the spread of the arm base current over process and temperature from 3.5 to 1 at full scale to 1.35 to 1.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -66,4 +88,4 @@ The project needs ngspice 45 with d_cosim, Verilator, Python 3, GNU make, a C++ 
 
 ## CI time
 
-CI_TIME
+A whole run of .ci/run took 1238 s (21 minutes) on 8 cores, most of it the 40 mismatch samples of trim_mc and the system bench at three corners.
