@@ -1,5 +1,7 @@
 portis_steer: truth table, feed hold and idle current
 .include spice/portis_steer.sp
+.include spice/portis_array.sp
+.include spice/portis_arm.sp
 .param vdd=1.2
 
 vsup vdd 0 dc {vdd}
@@ -20,27 +22,15 @@ xrcode0 code0_src code0 0 rppd w=1u l=3.6u
 xdut vdd_steer 0 sel code3 code2 code1 code0 gtx_n3 gtx_n2 gtx_n1 gtx_n0
 + grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_steer
 
-* tx array, 6 um unit, 2^i units per bit
-xatx3 ftx gtx_n3 vdd vdd sg13_lv_pmos w=6u l=0.13u m=8
-xatx2 ftx gtx_n2 vdd vdd sg13_lv_pmos w=6u l=0.13u m=4
-xatx1 ftx gtx_n1 vdd vdd sg13_lv_pmos w=6u l=0.13u m=2
-xatx0 ftx gtx_n0 vdd vdd sg13_lv_pmos w=6u l=0.13u m=1
+* the core as the load: both arrays with their feed bypass, and both arms
+xarray_tx vdd ftx gtx_n3 gtx_n2 gtx_n1 gtx_n0 portis_array
+xarray_rx vdd frx grx_n3 grx_n2 grx_n1 grx_n0 portis_array
+xarm_tx tx ftx 0 portis_arm
+xarm_rx rx frx 0 portis_arm
 
-* rx array
-xarx3 frx grx_n3 vdd vdd sg13_lv_pmos w=6u l=0.13u m=8
-xarx2 frx grx_n2 vdd vdd sg13_lv_pmos w=6u l=0.13u m=4
-xarx1 frx grx_n1 vdd vdd sg13_lv_pmos w=6u l=0.13u m=2
-xarx0 frx grx_n0 vdd vdd sg13_lv_pmos w=6u l=0.13u m=1
-
-* tx arm: bypass, feed and base
-xctx ftx 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
-xrtx ftx btx 0 rppd w=1u l=3.6u
-xqtx btx btx 0 0 npn13G2 Nx=10 selft=0
-
-* rx arm
-xcrx frx 0 cap_cmim w=36.5u l=36.5u
-xrrx frx brx 0 rppd w=1u l=3.6u
-xqrx brx brx 0 0 npn13G2 Nx=10 selft=0
+* throws terminated in about 50 ohm
+xrtx tx 0 0 rppd w=4u l=0.63u
+xrrx rx 0 0 rppd w=4u l=0.63u
 
 .control
 save vdd sel ftx frx gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 vsense#branch vsup#branch
@@ -68,8 +58,8 @@ end
 print truth_errors
 
 * feed hold: rx falls at 10 us, tx at 20 us
-meas tran frx_fall trig v(frx) val=1.0 fall=1 td=9.9u targ v(frx) val=0.3 fall=1 td=9.9u
-meas tran ftx_fall trig v(ftx) val=1.0 fall=1 td=19.9u targ v(ftx) val=0.3 fall=1 td=19.9u
+meas tran frx_fall trig v(frx) val=0.8 fall=1 td=9.9u targ v(frx) val=0.3 fall=1 td=9.9u
+meas tran ftx_fall trig v(ftx) val=0.8 fall=1 td=19.9u targ v(ftx) val=0.3 fall=1 td=19.9u
 meas tran frx_hold trig v(sel) val=$&vhalf rise=1 td=9.9u targ v(frx) val=0.3 fall=1 td=9.9u
 meas tran ftx_hold trig v(sel) val=$&vhalf fall=1 td=19.9u targ v(ftx) val=0.3 fall=1 td=19.9u
 let frx_fall_ns = frx_fall*1e9

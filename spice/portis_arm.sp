@@ -2,7 +2,7 @@
 
 .subckt portis_arm rf feed vss
 
-* three devices give 3.8 ohm at 100 uA each (typ, 11.3 ohm per device) and 4.4 ohm at slow
+* three devices: 3.8 ohm at typ and 4.4 ohm at slow with 100 uA each (arm bench, ron_300u)
 * selft=0: at zero bias the self-heating node returns NaN and stalls the op; a biased arm
 * dissipates under 0.3 mW, about 0.4 K across rth, so the electrothermal loop is left out
 xq1 c1 b1 vss vss npn13G2 Nx=10 selft=0

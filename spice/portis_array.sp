@@ -2,8 +2,8 @@
 
 .subckt portis_array vdd out g_n3 g_n2 g_n1 g_n0
 
-* unit 1u/0.13u is 2.0 kohm in triode at typ and 2.7 kohm at slow, so full scale
-* (15 units) is 180 ohm at slow, about 30% of the feed drop at 0.3 mA
+* full scale (15 units of 1u/0.13u) gives 305 uA into the arm at slow (trim bench, ib_fs_ua),
+* so the array takes about 56 mV, a third of the 0.17 V left above Vbe
 xm0 out g_n0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 xm1a out g_n1 vdd vdd sg13_lv_pmos w=1u l=0.13u

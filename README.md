@@ -84,7 +84,7 @@ The project needs ngspice 45 with d_cosim, Verilator, Python 3, GNU make, a C++ 
 | rtl/ | the SAR and its d_cosim wrapper |
 | signoff/ | the configuration, the copied limits file and the pending list |
 | tests/ | tests of the measurement code, the SAR test in ngspice, cases/ and the planted faults in faults/ |
-| doc/ | design review table, trim notes and design failures |
+| doc/ | design review table, trim procedure, crossings and design failures |
 
 ## CI time
 
