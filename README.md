@@ -88,4 +88,4 @@ The project needs ngspice 45 with d_cosim, Verilator, Python 3, GNU make, a C++ 
 
 ## CI time
 
-A whole run of .ci/run took 1238 s (21 minutes) on 8 cores, most of it the 40 mismatch samples of trim_mc and the system bench at three corners.
+A whole run of .ci/run on a clean clone took 1206 s (20 minutes) on 8 cores, most of it the 40 mismatch samples of trim_mc and the system bench at three corners.

@@ -15,7 +15,7 @@ The clock is slow because the replica base is fed through 40 kohm into a saturat
 
 ## Replica and threshold
 
-The replica is one arm device (npn13G2, Nx=10) with a base feed and a switch array scaled to about 1/40 of the drive of one arm device, so that its saturation threshold is a few milliamperes. A PMOS mirror gated by trim_en sources 28 times iref (2.8 mA) into its collector (col), so col never rises above vdd by more than the coupling of a clock edge (col_max_v, 1.2008 V at 1.2 V in the trim and system benches). An NMOS holds col at vss while trim_en is low. A second mirror branch sources iref into 3.5 kohm of rppd to make vth, which is bypassed by 1.0 pF against the comparator's kickback. sat is 1 when col is below vth.
+The replica is one arm device (npn13G2, Nx=10) with a base feed and a switch array scaled to about 1/40 of the drive of one arm device, so that its saturation threshold is a few milliamperes. A PMOS mirror gated by trim_en sources 28 times iref (2.8 mA) into its collector (col), so col never rises above vdd by more than the coupling of a clock edge (col_max_v, at most 1.2009 V at 1.2 V in the trim and system benches). An NMOS holds col at vss while trim_en is low. A second mirror branch sources iref into 3.5 kohm of rppd to make vth, which is bypassed by 1.0 pF against the comparator's kickback. sat is 1 when col is below vth.
 
 The collector against code at the sort condition, from the trim bench (`signoff run`, sweep_col_N and sweep_vth, schematic):
 
