@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim and system benches of PORTIS: the SAR search through d_cosim at the sort condition, then
-the arms at the corner with the code held, in one ngspice run so that one mismatch draw serves both."""
+the arms at the corner with the code held. The trim benches do both in one ngspice run, so that one
+mismatch draw serves both."""
 
 import math
 import os
@@ -33,7 +34,7 @@ CIRCUIT = """\
 .include {netlist}
 .include {root}/spice/portis.sp
 
-.param trim=1 sel=0 set3=0 set2=0 set1=0 set0=0 run=1 tone=0
+.param trim=1 sel=0 set3=0 set2=0 set1=0 set0=0 run=1
 vdd vdd 0 {{vdd}}
 xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
 
@@ -108,7 +109,6 @@ def sort_search(sweep=True):
         f"meas tran sar_nosat find v(nosat) at={START + 5.5 * CLOCK_PERIOD:.4g}",
         "meas tran col_max max v(xdut.col)",
         "meas tran vth_max max v(xdut.vth)",
-        "meas tran sort_vdd_min min v(vdd)",
         *sum(([f"let held = sar_code{bit} gt {SORT_VDD / 2}", f"set held{bit} = \"$&held\""] for bit in range(4)), []),
         "destroy all",
         "alterparam run=0",
