@@ -3,7 +3,6 @@
 the arms at the corner with the code held. The trim benches do both in one ngspice run, so that one
 mismatch draw serves both."""
 
-import math
 import os
 import re
 import subprocess
@@ -212,13 +211,15 @@ def trim(folder, root, vdd, temp, monte_carlo):
         print(f"il_trim_db = {il_trim:.6g}")
         print(f"il_pass = {int(il_trim <= IL_LIMIT)}")
     else:
-        sweep = exhaustive_code({c: printed(text, f"sweep_col_{c}") for c in CODES}, {c: printed(text, f"sweep_vth_{c}") for c in CODES})
+        collector = {c: printed(text, f"sweep_col_{c}") for c in CODES}
+        threshold = {c: printed(text, f"sweep_vth_{c}") for c in CODES}
+        sweep = exhaustive_code(collector, threshold)
         print(f"sweep_code = {sweep}")
         print(f"code_error = {abs(code - sweep)}")
         for code_swept in CODES:
-            print(f"sweep_col_{code_swept} = {printed(text, f'sweep_col_{code_swept}'):.6g}")
-        print(f"sweep_vth = {printed(text, 'sweep_vth_15'):.6g}")
-        print(f"col_sweep_max_v = {max(printed(text, f'sweep_col_{c}') for c in CODES):.6g}")
+            print(f"sweep_col_{code_swept} = {collector[code_swept]:.6g}")
+        print(f"sweep_vth = {threshold[15]:.6g}")
+        print(f"col_sweep_max_v = {max(collector.values()):.6g}")
         print(f"col_max_v = {printed(text, 'col_max'):.6g}")
         print(f"il_delta_db = {il_trim - il_full:.6g}")
 
