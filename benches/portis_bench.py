@@ -237,10 +237,11 @@ def system(folder, root, vdd, temp):
     windows = [(edge + SETTLE_ALLOWANCE, edge + SETTLE_ALLOWANCE + TONE_WINDOW) for edge in (0, *SEL_EDGES)]
     sel = " ".join(f"{edge:.4g} {level * vdd} {edge + 0.2e-9:.4g} {(1 - level) * vdd}" for edge, level in zip(SEL_EDGES, (0, 1)))
     rf = TONE_PORTS.format(envelope=tone_envelope(windows), frequency=TONE_FREQUENCY)
+    silent = TONE_PORTS.format(envelope="0 0", frequency=TONE_FREQUENCY)
 
-    # search at the sort condition
+    # search at the sort condition, with the tone off
     control = ["set num_threads=1"] + sort_search(sweep=False)
-    text = simulate(folder, deck(root, control, rf, f"pwl(0 0 {sel})", vdd), "search")
+    text = simulate(folder, deck(root, control, silent, f"pwl(0 0 {sel})", vdd), "search")
     code, nosat = sar_result(text, SORT_VDD)
 
     # The tone transient is a second ngspice run with the code held on the pins, as after sort.
