@@ -20,7 +20,8 @@ class FigureError(Exception):
 
 
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, complex ones as (re, im)."""
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames. ngspice names a complex
+    vector twice, over its real and its imaginary column, so two equal names in a row make one complex column."""
     path = Path(path)
     if not path.is_file():
         raise FigureError(f"{path} is missing")
@@ -32,19 +33,22 @@ def read_table(path):
         values = [[float(word) for word in row] for row in rows]
     except ValueError as error:
         raise FigureError(f"{path}: {error}") from None
-    width = len(values[0])
+    width = len(header)
     if any(len(row) != width for row in values):
-        raise FigureError(f"{path}: rows of unequal length")
+        raise FigureError(f"{path}: {width} names, but a row of another length")
     columns = list(zip(*values))
-    names = header[1:]
     table = {"scale": columns[0]}
-    if width - 1 == len(names):
-        table.update({name: column for name, column in zip(names, columns[1:])})
-    elif width - 1 == 2 * len(names):
-        for index, name in enumerate(names):
-            table[name] = [complex(re, im) for re, im in zip(columns[1 + 2 * index], columns[2 + 2 * index])]
-    else:
-        raise FigureError(f"{path}: {len(names)} names for {width - 1} columns")
+    index = 1
+    while index < width:
+        name = header[index]
+        if name in table:
+            raise FigureError(f"{path}: {name} appears apart from its pair")
+        if index + 1 < width and header[index + 1] == name:
+            table[name] = [complex(re, im) for re, im in zip(columns[index], columns[index + 1])]
+            index += 2
+        else:
+            table[name] = columns[index]
+            index += 1
     return table
 
 
@@ -173,6 +177,8 @@ def main(argv):
     kind = argv[1]
     if kind == "sparam":
         figures = sparam_figures({state: read_table(folder / f"sparam_sel{state}.txt") for state in STATES})
+        unsorted = sparam_figures({state: read_table(folder / f"sparam_code0_sel{state}.txt") for state in STATES})
+        figures.update({f"code0_{name}": value for name, value in unsorted.items()})
     elif kind == "power":
         figures = power_figures((folder / "run.log").read_text() if (folder / "run.log").is_file() else "")
     else:

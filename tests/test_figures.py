@@ -11,7 +11,7 @@ import portis_bench  # noqa: E402
 
 def write_sparam(folder, state, selected_db, idle_db, return_db):
     """A flat response: selected and idle transmission and s11 at the given losses over 30 to 70 GHz."""
-    lines = ["frequency s_1_1 s_2_1 s_3_1"]
+    lines = ["frequency s_1_1 s_1_1 s_2_1 s_2_1 s_3_1 s_3_1"]
     s11 = 10 ** (-return_db / 20)
     selected = 10 ** (-selected_db / 20)
     idle = 10 ** (-idle_db / 20)
@@ -44,11 +44,11 @@ class SparamFigures(unittest.TestCase):
             path = write_sparam(folder, 0, 1.0, 20.0, 10.0)
             rows = [line.split() for line in path.read_text().splitlines()]
             for row in rows[1:]:
-                row[3], row[4] = "0.6", "0.6"
+                row[3], row[4] = "0.3", "0.6"
             path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
             write_sparam(folder, 1, 1.0, 20.0, 10.0)
             result = figures.sparam_figures(tables(folder))
-        self.assertAlmostEqual(result["il_db"], -20 * math.log10(math.hypot(0.6, 0.6)), places=6)
+        self.assertAlmostEqual(result["il_db"], -20 * math.log10(math.hypot(0.3, 0.6)), places=6)
 
     def test_worse_state_in_both_orders(self):
         for better, worse in ((0, 1), (1, 0)):
@@ -79,6 +79,16 @@ class SparamFigures(unittest.TestCase):
             path = write_sparam(folder, 0, 1.5, 20.0, 10.0)
             write_sparam(folder, 1, 1.5, 20.0, 10.0)
             path.write_text(path.read_text().replace("e+10", "e+1O", 3))
+            with self.assertRaises(figures.FigureError):
+                tables(folder)
+
+    def test_split_pair_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_sparam(folder, 0, 1.5, 20.0, 10.0)
+            write_sparam(folder, 1, 1.5, 20.0, 10.0)
+            lines = path.read_text().splitlines()
+            lines[0] = "frequency s_1_1 s_2_1 s_1_1 s_2_1 s_3_1 s_3_1"
+            path.write_text("\n".join(lines) + "\n")
             with self.assertRaises(figures.FigureError):
                 tables(folder)
 
