@@ -1,14 +1,14 @@
-PORTIS S-parameters, both states, full-scale code
+PORTIS S-parameters, both states, at full-scale code and at code 0
 .include spice/portis.sp
 
-.param sel=0
+.param sel=0 coded=1
 vdd vdd 0 {vdd}
 xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
 
 * control pins through 1 kohm
 vsel sel_src 0 {sel*vdd}
 xrsel sel_src sel 0 rppd w=1u l=3.7u
-vcode code_src 0 {vdd}
+vcode code_src 0 {coded*vdd}
 xrc3 code_src code3 0 rppd w=1u l=3.7u
 xrc2 code_src code2 0 rppd w=1u l=3.7u
 xrc1 code_src code1 0 rppd w=1u l=3.7u
@@ -40,6 +40,34 @@ foreach state 0 1
   reset
   sp lin 81 30e9 70e9
   wrdata sparam_sel{$state}.txt s_1_1 s_2_1 s_3_1
+  destroy all
+end
+
+* code pins all low, as on an unsorted die
+alterparam coded=0
+foreach state 0 1
+  alterparam sel=$state
+  reset
+  sp lin 81 30e9 70e9
+  wrdata sparam_code0_sel{$state}.txt s_1_1 s_2_1 s_3_1
+  destroy all
+end
+
+* idle arm at its throw through the loop, feed held low as in use, for the line-end fit
+alterparam coded=1
+foreach state 0 1
+  alterparam sel=$state
+  reset
+  ac lin 1 50e9 50e9
+  if $state eq 0
+    let admittance = i(l.xdut.lloop_tx)/v(tx)
+  else
+    let admittance = i(l.xdut.lloop_rx)/v(rx)
+  end
+  let idle_ff = imag(admittance)/(2*pi*50e9)*1e15
+  let idle_ohm = 1/real(admittance)
+  echo "idle_arm_sel{$state}_ff = $&idle_ff"
+  echo "idle_arm_sel{$state}_ohm = $&idle_ohm"
   destroy all
 end
 .endc

@@ -2,10 +2,15 @@
 
 .subckt portis ant tx rx vdd vss sel code3 code2 code1 code0 trim_en clk iref sat
 xlines ant tx rx vss portis_lines
-xcore tx rx vdd vss gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_core
+xcore tx_arm rx_arm vdd vss gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_core
 xsteer vdd vss sel code3 code2 code1 code0 gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_steer
 xreplica vdd vss trim_en code3 code2 code1 code0 iref col vth portis_replica
 xcomparator vdd vss trim_en clk col vth sat portis_comparator
+
+* arm loops, rf port through block and device back to the vss plane (layout loop estimate);
+* the core's vss is one net, so each loop stands whole on its port side
+lloop_tx tx tx_arm 15p
+lloop_rx rx rx_arm 15p
 
 * estimated wire loads, removed for a block once it is drawn
 cwire_tx tx vss 5f

@@ -9,10 +9,11 @@ xq1 c1 b1 vss vss npn13G2 Nx=10 selft=0
 xq2 c2 b2 vss vss npn13G2 Nx=10 selft=0
 xq3 c3 b3 vss vss npn13G2 Nx=10 selft=0
 
-* dc blocks, 1.0 pF each, 3.2 ohm at 50 GHz
-xcb1 rf c1 cap_cmim w=26u l=26u
-xcb2 rf c2 cap_cmim w=26u l=26u
-xcb3 rf c3 cap_cmim w=26u l=26u
+* dc blocks on the rf model, 0.15 pF each, sized so that block, its share of the arm loop and
+* the saturated device resonate in series near 50 GHz
+xcb1 rf c1 vss cap_rfcmim w=10u l=10u wfeed=3u
+xcb2 rf c2 vss cap_rfcmim w=10u l=10u wfeed=3u
+xcb3 rf c3 vss cap_rfcmim w=10u l=10u wfeed=3u
 
 * base feeds, 1.0 kohm each, so Cbe floats the base at 50 GHz
 xrb1 feed b1 vss rppd w=1u l=3.7u
