@@ -21,10 +21,10 @@ xrclk clk_src clk 0 rppd w=1u l=3.7u
 iref iref 0 0
 xload sat satb vdd 0 bench_inverter
 
-* rf ports terminated
-xant ant 0 0 rppd w=2u l=0.33u
-xtx tx 0 0 rppd w=2u l=0.33u
-xrx rx 0 0 rppd w=2u l=0.33u
+* rf ports in 50 ohm
+rant ant 0 50
+rtx tx 0 50
+rrx rx 0 50
 
 .subckt bench_inverter a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -17,3 +17,27 @@ At 1.2 V and 27 C on a slow die the replica leaves saturation gradually, and the
 ## Comparisons in ngspice control lines
 
 An ngspice control line with '>' is read as an output redirect, so a comparison written that way silently produced files and no value. The benches use 'gt'.
+
+## rppd vmax warnings during the operating point
+
+The rppd instances print 'V(i2,c) voltage is greater than specified by vmax' in the sparam, power and trim logs (25 lines in sparam and 36 in trim at typical) and in the steer log at fast. The kit's res_rppd card leaves vmax at the r3_cmc default of 9.9e9 V, and the model tests it on every evaluation, so each line marks one Newton iterate with a node near 1e10 V. The warning names the resistor terminal on the high-impedance side, which is a base of the arm that is off (xarm_rx.xrb1 to xrb3 with sel high) or a code pin that drives only gates (the benches' 1 kohm input resistors).
+
+No node of the circuit reaches such a voltage. Each operating point in these benches, including the one at the start of a transient, first tries plain Newton iteration from zero for 100 iterations, does not converge, and is then solved by dynamic gmin stepping. Every warning comes from that first attempt. The lines appear before 'Starting dynamic gmin stepping' in a log that merges stdout and stderr. With `option noopiter` after each reset, which skips the attempt, no warning is printed and each operating point takes exactly 100 fewer iterations. With itl1 raised to 200 or 1000 the attempt still fails and prints no further warnings, so they come from early iterates. ngspice raises any itl1 below 100 to 100, so the iterate cannot be narrowed further.
+
+The operating point that gmin stepping reaches is sane. The values below are from the schematic at typical with full-scale code. They come from the netlist that `signoff sim signoff/portis.toml sparam --corner typ` writes (build/signoff/portis.sim.sparam/spec/sparam/typ/run.sp), with its control section replaced by an `op` in each sel state followed by `rusage totiter`, run with `ngspice -b` on one thread.
+
+| node or count | sel low | sel high |
+|---|---|---|
+| ftx | 56 nV | 1.118 V |
+| frx | 1.118 V | 56 nV |
+| tx arm bases (b1 to b3) | 56 nV | 0.912 V |
+| rx arm bases (b1 to b3) | 0.912 V | 56 nV |
+| gtx_n3 | 1.200 V | 0.3 uV |
+| grx_n3 | 0.3 uV | 1.200 V |
+| supply current | 606.9 uA | 606.9 uA |
+| iterations | 318 | 212 |
+| iterations with noopiter | 218 | 112 |
+
+The failed attempt does not change the results. The same sparam deck run with and without noopiter writes S-parameters that differ by at most 1e-11, the last written digit, and equal idle arm figures. The trim search deck (build/signoff/portis.sim.trim/spec/trim/typ/bench.sp after `signoff sim signoff/portis.toml trim --corner typ`) prints 36 warnings as written and none with noopiter. Its figures agree except for the analog extremes of the search transient (vth_max of 0.38750 V against 0.38758 V), which move slightly because gmin stepping then starts from another point.
+
+The design was not changed. A vmax line in these logs only means that the direct Newton attempt failed, and the figures are judged as usual.
