@@ -9,13 +9,15 @@ typ: cosim
 	signoff sim $(CONFIG) system --corner typ
 	signoff sim $(CONFIG) sparam --corner typ
 
-test: cosim
+test: cosim layout
 	bash tests/run
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
 include rtl/Makefile.inc
+include benches/Makefile.inc
+include layout/Makefile.inc

@@ -23,6 +23,10 @@ xm3f out g_n3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm3g out g_n3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm3h out g_n3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* end dummies of the drawn row, all terminals at vdd
+xmd1 vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmd2 vdd vdd vdd vdd sg13_lv_pmos w=1u l=0.13u
+
 * feed-top bypass, 1.0 pF, so the rppd feed alone terminates the bases at rf
 xcbp out vdd cap_cmim w=26u l=26u
 

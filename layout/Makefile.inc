@@ -1,0 +1,30 @@
+layout_saved_goal := $(.DEFAULT_GOAL)
+
+LAYOUT_DIR := build/layout
+LAYOUT_GDS := $(LAYOUT_DIR)/portis_core.gds
+NPN_GDS := $(LAYOUT_DIR)/npn13g2_nx10.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+
+.PHONY: layout layout-png
+layout: $(LAYOUT_GDS)
+
+layout-png: doc/portis_core_layout.png
+
+# the kit's npn13G2 PCell is loaded from its KLayout technology folder
+$(NPN_GDS): layout/npn13g2.py
+	mkdir -p $(LAYOUT_DIR)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) NPN_GDS=$@ klayout -zz -r layout/npn13g2.py
+
+# Magic exits 0 after a Tcl error in batch mode, so its own GDS is removed first
+# and checked after
+$(LAYOUT_GDS): layout/portis_core.tcl layout/extblock.py $(NPN_GDS)
+	rm -f $(LAYOUT_DIR)/portis_core_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/portis_core.tcl < /dev/null
+	test -s $(LAYOUT_DIR)/portis_core_magic.gds
+	SOURCE_GDS=$(LAYOUT_DIR)/portis_core_magic.gds OUTPUT_GDS=$@ klayout -zz -r layout/extblock.py
+
+doc/portis_core_layout.png: $(LAYOUT_GDS) layout/render.py
+	SOURCE_GDS=$< OUTPUT_PNG=$@ WIDTH=800 klayout -zz -r layout/render.py
+
+.DEFAULT_GOAL := $(layout_saved_goal)
