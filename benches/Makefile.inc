@@ -18,3 +18,8 @@ $(CROSSINGS_TARGETS): crossings-%: cosim
 		status=$$?; cat $(CROSSINGS_DIR)/$*.txt; exit $$status
 
 .DEFAULT_GOAL := $(crossings_saved_goal)
+
+# dc block side sweep of the rf rows, outside CI (doc/rf.md)
+.PHONY: block-sweep
+block-sweep:
+	bash benches/block_sweep.sh

@@ -12,9 +12,7 @@ xcomparator vdd vss trim_en clk col vth sat portis_comparator
 lloop_tx tx tx_arm 15p
 lloop_rx rx rx_arm 15p
 
-* estimated wire loads, removed for a block once it is drawn
-cwire_tx tx vss 5f
-cwire_rx rx vss 5f
+* estimated wire loads of the blocks not yet drawn; the core's own come from its extraction
 cwire_ftx ftx vss 4f
 cwire_frx frx vss 4f
 cwire_gtx3 gtx_n3 vss 3f

@@ -41,3 +41,15 @@ The operating point that gmin stepping reaches is sane. The values below are fro
 The failed attempt does not change the results. The same sparam deck run with and without noopiter writes S-parameters that differ by at most 1e-11, the last written digit, and equal idle arm figures. The trim search deck (build/signoff/portis.sim.trim/spec/trim/typ/bench.sp after `signoff sim signoff/portis.toml trim --corner typ`) prints 36 warnings as written and none with noopiter. Its figures agree except for the analog extremes of the search transient (vth_max of 0.38750 V against 0.38758 V), which move slightly because gmin stepping then starts from another point.
 
 The design was not changed. A vmax line in these logs only means that the direct Newton attempt failed, and the figures are judged as usual.
+
+## S-parameter figures read from the imaginary part
+
+With wr_vecnames, ngspice 45 writes each complex vector's name over both its real and its imaginary column. The reader of benches/figures.py mapped names to columns, so the second column of each pair (the imaginary part) replaced the first, and every S-parameter was read as its imaginary part alone. At typical with full-scale code the printed figures were 1.50 dB of insertion loss, 23.5 dB of isolation and 11.1 dB of return loss, where |S| gives 1.475, 23.37 and 10.41 dB. The reader now pairs two equal adjacent names into one complex column and fails on a name that appears once where a pair is expected. tests/test_sparam_reader.py has ngspice simulate an attenuator with a series capacitor (tests/cases/attenuator_two_port.sp) and compares magnitude and phase with the closed form, which the old reader fails.
+
+## DC blocks simulated as ideal capacitors
+
+The arms' DC blocks were cap_cmim, which the kit models as an ideal capacitor with 55 mohm in series. At 50 GHz the capacitor's plate and feed inductance (about 23 pH at 26 by 26 um, series resonance near 33 GHz) and its substrate network matter. With the kit's RF model cap_rfcmim in place of the blocks, the return-loss row kept only 0.08 dB at slow. The blocks are now cap_rfcmim of 10 by 10 um (0.15 pF), sized with the arm loop for series resonance near 50 GHz, and drawn with the guard ring that makes Magic extract them as cap_rfcmim (doc/rf.md).
+
+## Code 0 left the switch unbiased
+
+The steering stage enabled an arm's array from the code bits alone, so with code 0 the selected arm had neither its array nor its pull-down, and its feed floated near 0.39 V. At typical the switch then gave 4.3 dB of loss and 4.4 dB of isolation, so an unsorted die or code pins that come up at zero would pass transmit power to the receive throw. The steering stage now reads code 0 as full scale (a NOR4 of the code bits into one OAI21 per bit and arm), and the sparam bench runs code 0 in both states, which the routing_code0 row of signoff/portis.toml holds at 9 dB of margin.
