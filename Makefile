@@ -5,7 +5,7 @@ CONFIG := signoff/portis.toml
 all: cosim
 
 # whole circuit at typical: trim search through d_cosim, then sel toggled with the tone
-typ: cosim
+typ: cosim layout
 	signoff sim $(CONFIG) system --corner typ
 	signoff sim $(CONFIG) sparam --corner typ
 

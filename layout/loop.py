@@ -6,27 +6,27 @@ RESISTIVITY = 3.0e-8
 
 # stack heights (um) from the kit's cross-section script
 TM2_BOTTOM = 11.23
-TM1_TOP = 8.43
 M5_MIDDLE = 5.335
-M4_MIDDLE = 4.305
-M3_MIDDLE = 3.275
+M2_TOP = 2.49
+M2_MIDDLE = 2.245
 M1_TOP = 1.46
+M1_MIDDLE = 1.25
+M1_THICKNESS = 0.42
 METAL_THICKNESS = 0.49
 
-# drawn geometry of layout/portis_core.tcl (um)
-BUS_WIDTH = 8.0
+# drawn geometry of layout/portis_core.tcl (um), across a row from its centre line
+BUS_WIDTH = 5.0
 FINGER_WIDTH = 5.0
 PITCH = 21.2
-LAST_VIA_COLUMN = 7.0
-BLOCK_EDGE = 9.65
-LINK_LENGTH = 3.225
-LINK_WIDTH = 1.7
-LINK_MIDDLE = 0.75
-PLANE_WIDTH = 3.95
-PLANE_MIDDLE = -3.225
+BLOCK_EDGE = 6.65
+LINK_LENGTH = 4.35
+LINK_WIDTH = 1.0
+LINK_MIDDLE = 0.0
+RAIL_WIDTH = 1.555
+RAIL_MIDDLE = -2.0075
+BAR_WIDTH = 0.44
+BAR_MIDDLE = -0.76
 DEVICE_LENGTH = 18.5
-STACK_TO_EMITTER = 2.45
-STACK_HEIGHT = 4.3
 LABEL_OFFSET = 2.0
 
 SKIN = math.sqrt(RESISTIVITY / (math.pi * FREQUENCY * MU0)) * 1e6
@@ -43,44 +43,43 @@ def microstrip(width, height):
 
 
 # two parallel bars, each as its geometric mean radius 0.2235 (w + t) (pH/um)
-def pair(distance, width_a, width_b):
-    radius_a = 0.2235 * (width_a + METAL_THICKNESS)
-    radius_b = 0.2235 * (width_b + METAL_THICKNESS)
+def pair(distance, width_a, width_b, thickness_a=METAL_THICKNESS, thickness_b=METAL_THICKNESS):
+    radius_a = 0.2235 * (width_a + thickness_a)
+    radius_b = 0.2235 * (width_b + thickness_b)
     return MU0 / (2 * math.pi) * math.log(distance ** 2 / (radius_a * radius_b)) * 1e6
 
 
 def segments(outer):
-    top_height = TM2_BOTTOM - TM1_TOP + SKIN
+    plane_height = TM2_BOTTOM - M2_TOP + SKIN
     gap_height = TM2_BOTTOM - M1_TOP + SKIN
-    link_distance = math.hypot(LINK_MIDDLE - PLANE_MIDDLE, M5_MIDDLE - M3_MIDDLE)
-    device_distance = math.hypot(LINK_MIDDLE - PLANE_MIDDLE, M5_MIDDLE - M4_MIDDLE)
+    link_distance = math.hypot(LINK_MIDDLE - RAIL_MIDDLE, M5_MIDDLE - M2_MIDDLE)
+    bar_distance = math.hypot(BAR_MIDDLE - RAIL_MIDDLE, M2_MIDDLE - M1_MIDDLE)
     finger_start = BUS_WIDTH / 2 if outer else 0.0
     rows = []
     if outer:
-        rows.append(("bus, port to the outer row", "TopMetal2 over TopMetal1",
-                     PITCH, BUS_WIDTH, microstrip(BUS_WIDTH, top_height) * PITCH))
-    length = LAST_VIA_COLUMN - finger_start
-    rows.append(("finger over the plane", "TopMetal2 over TopMetal1",
-                 length, FINGER_WIDTH, microstrip(FINGER_WIDTH, top_height) * length))
-    length = BLOCK_EDGE - LAST_VIA_COLUMN
+        rows.append(("bus, port to the outer row", "TopMetal2 over Metal2",
+                     PITCH, BUS_WIDTH, microstrip(BUS_WIDTH, plane_height) * PITCH))
+    length = BUS_WIDTH - finger_start
+    rows.append(("finger over the bus plane", "TopMetal2 over Metal2",
+                 length, FINGER_WIDTH, microstrip(FINGER_WIDTH, plane_height) * length))
+    length = BLOCK_EDGE - BUS_WIDTH
     rows.append(("finger to the block's feed", "TopMetal2 over Metal1",
                  length, FINGER_WIDTH, microstrip(FINGER_WIDTH, gap_height) * length))
-    rows.append(("block to the first finger", "Metal5 beside the Metal3 plane",
-                 LINK_LENGTH, LINK_WIDTH, pair(link_distance, LINK_WIDTH, PLANE_WIDTH) * LINK_LENGTH))
-    rows.append(("along the device, a third", "Metal5 beside the Metal4 plane",
-                 DEVICE_LENGTH, LINK_WIDTH, pair(device_distance, LINK_WIDTH, PLANE_WIDTH) * DEVICE_LENGTH / 3))
-    rows.append(("collector stack and emitter", "vertical, across the device",
-                 STACK_HEIGHT, DEVICE_LENGTH,
-                 MU0 * STACK_TO_EMITTER * STACK_HEIGHT / DEVICE_LENGTH * 1e6))
+    rows.append(("block to the collector stack", "Metal5 above the emitter rail",
+                 LINK_LENGTH, LINK_WIDTH,
+                 pair(link_distance, LINK_WIDTH, RAIL_WIDTH) * LINK_LENGTH))
+    rows.append(("along the device, a third", "collector bar beside the emitter rail",
+                 DEVICE_LENGTH, BAR_WIDTH,
+                 pair(bar_distance, BAR_WIDTH, RAIL_WIDTH, M1_THICKNESS) * DEVICE_LENGTH / 3))
     return rows
 
 
 def main():
-    top_height = TM2_BOTTOM - TM1_TOP + SKIN
-    shared = microstrip(BUS_WIDTH, top_height) * LABEL_OFFSET
+    plane_height = TM2_BOTTOM - M2_TOP + SKIN
+    shared = microstrip(BUS_WIDTH, plane_height) * LABEL_OFFSET
     branches = {"middle": segments(False), "outer": segments(True)}
 
-    print(f"skin depth {SKIN:.2f} um, height over TopMetal1 {top_height:.2f} um")
+    print(f"skin depth {SKIN:.2f} um, height over Metal2 {plane_height:.2f} um")
     print()
     print("| branch | segment | conductors | length (um) | width (um) | L (pH) |")
     print("|---|---|---|---|---|---|")
@@ -90,7 +89,7 @@ def main():
             print(f"| {branch} | {name} | {conductors} | {length:.2f} | {width:.2f} | {inductance:.2f} |")
         totals[branch] = sum(row[-1] for row in rows)
         print(f"| {branch} | total | | | | {totals[branch]:.2f} |")
-    print(f"| both | port to its vss label | TopMetal1 under TopMetal2 | {LABEL_OFFSET:.2f} | {BUS_WIDTH:.2f} | {shared:.2f} |")
+    print(f"| both | port to its vss label | TopMetal2 over Metal2 | {LABEL_OFFSET:.2f} | {BUS_WIDTH:.2f} | {shared:.2f} |")
 
     # three identical branches carry a third of the arm current each
     arm = (totals["middle"] + 2 * totals["outer"]) / 9 + shared

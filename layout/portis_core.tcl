@@ -2,13 +2,17 @@
 set block 10
 set feed 3
 
+# half-width of a block out to its guard ring (um)
+# the generator draws no block smaller than 7 um, so the size is clamped here as well
+set guard [expr {max($block, 7) / 2.0 + 5.6}]
+
 crashbackups stop
 drc off
 units microns
 snap internal
 
 # floorplan (um)
-set bus 8.0
+set bus 5.0
 set ring 10.6
 set pitch 21.2
 set xc [expr {$bus + 1.65 + $ring}]
@@ -80,12 +84,16 @@ set bypass_def [generate sg13g2::cap_cmim w 26 l 26]
 set rows [list [expr {-$pitch}] 0.0 $pitch]
 
 # rf bus on TopMetal2 over the vss plane
+# the plane stays on Metal1 and Metal2, since one reaching TopMetal1 doubles the bus capacitance
 rect m7 0 [expr {-$pitch - 2.5}] $bus [expr {$pitch + 2.5}]
-foreach layer {m1 m2 m3 m4 m5 m6} {rect $layer 0 -$half $bus $half}
-rect m1 0 -$half [expr {$xc - $ring + 1.6}] $half
-foreach x {0.6 2.6 4.6 6.6} {
-    stack $x [expr {-$half + 0.6}] [expr {$x + 0.8}] [expr {$half - 0.6}] {via1 via2 via3 via4 via5}
+rect m1 0 -$half [expr {$xc - $guard + 1.6}] $half
+rect m2 0 -$half $bus $half
+foreach x {0.6 2.2 3.8} {
+    via via1 $x [expr {-$half + 0.6}] [expr {$x + 0.6}] [expr {$half - 0.6}]
 }
+
+# pad under the vss label
+stack 0.6 -2.4 1.4 -1.6 {via2 via3 via4 via5}
 
 set n 0
 foreach y $rows {
@@ -96,22 +104,19 @@ foreach y $rows {
     place $bleed_def xrc$n [expr {$xd + 10.0}] [expr {$y + 4.5}] 90
 
     # finger from the bus onto the block's top plate feed
-    set edge [expr {$xc - $ring}]
+    set edge [expr {$xc - $guard}]
     rect m7 $bus [expr {$y - 2.5}] [expr {$edge + 3.0}] [expr {$y + 2.5}]
     rect via6 [expr {$edge + 0.2}] [expr {$y - 2.0}] [expr {$edge + 2.8}] [expr {$y + 2.0}]
 
-    # collector: block bottom plate across to a stack over the collector bar
-    rect m5 [expr {$xc + 5.0}] [expr {$y - 0.1}] [expr {$xd - 0.4}] [expr {$y + 1.6}]
-    rect m5 [expr {$xd - 0.925}] [expr {$y - 0.1}] [expr {$xd + 17.575}] [expr {$y + 1.6}]
-    rect m1 [expr {$xd - 0.925}] [expr {$y - 0.98}] [expr {$xd + 17.575}] [expr {$y + 1.0}]
-    stack [expr {$xd - 0.8}] [expr {$y - 0.02}] [expr {$xd + 17.45}] [expr {$y + 0.92}] {via1 via2 via3 via4}
+    # collector: Metal5 from the block's bottom plate down to the near end of the bar
+    # the bar is fed from this end only, so no collector metal runs beside the emitter rail
+    rect m5 [expr {$xc + $guard - 5.6}] [expr {$y - 0.5}] [expr {$xd + 1.26}] [expr {$y + 0.5}]
+    rect m1 [expr {$xd - 0.925}] [expr {$y - 0.98}] [expr {$xd + 1.26}] [expr {$y + 0.36}]
+    stack [expr {$xd - 0.8}] [expr {$y - 0.2}] [expr {$xd + 1.2}] [expr {$y + 0.3}] {via1 via2 via3 via4}
 
-    # emitter: plane on Metal3 and Metal4 back to the block's guard ring
-    rect m3 [expr {$xc + 8.7}] [expr {$y - 5.2}] [expr {$xd + 17.575}] [expr {$y - 1.25}]
-    rect m4 [expr {$xd - 0.925}] [expr {$y - 5.2}] [expr {$xd + 17.575}] [expr {$y - 1.25}]
-    via via2 [expr {$xd - 0.8}] [expr {$y - 2.7}] [expr {$xd + 17.45}] [expr {$y - 1.31}] 0
-    via via3 [expr {$xd - 0.8}] [expr {$y - 5.0}] [expr {$xd + 17.45}] [expr {$y - 1.45}] 0
-    stack [expr {$xc + 9.0}] [expr {$y - 5.0}] [expr {$xc + 10.2}] [expr {$y - 1.5}] {via1 via2}
+    # emitter rail on to the block's guard ring
+    rect m2 [expr {$xc + $guard - 1.6}] [expr {$y - 2.785}] [expr {$xd - 0.925}] [expr {$y - 1.23}]
+    via via1 [expr {$xc + $guard - 1.4}] [expr {$y - 2.6}] [expr {$xc + $guard - 0.4}] [expr {$y - 1.4}]
 
     # base through its feed resistor to the spine
     rect m1 [expr {$xd + 17.3}] [expr {$y - 3.26}] [expr {$xd + 18.0}] [expr {$y - 3.02}]
@@ -122,8 +127,9 @@ foreach y $rows {
     rect m2 [expr {$xd + 11.67}] [expr {$y - 9.5}] [expr {$spine + 0.3}] [expr {$y - 9.1}]
 
     # collector bleed: one end down to the collector, the other and its ring to the block's ring
-    rect m2 [expr {$xd + 15.095}] [expr {$y + 0.9}] [expr {$xd + 15.465}] [expr {$y + 4.68}]
-    rect m1 [expr {$xc + 9.0}] [expr {$y + 4.3}] [expr {$xd + 4.72}] [expr {$y + 4.7}]
+    rect m2 [expr {$xd + 15.095}] [expr {$y - 0.98}] [expr {$xd + 15.465}] [expr {$y + 4.68}]
+    via via1 [expr {$xd + 15.18}] [expr {$y - 0.91}] [expr {$xd + 15.38}] [expr {$y - 0.61}] 0
+    rect m1 [expr {$xc + $guard - 1.6}] [expr {$y + 4.3}] [expr {$xd + 4.72}] [expr {$y + 4.7}]
     rect m2 [expr {$xd + 4.535}] [expr {$y + 4.2}] [expr {$xd + 4.905}] [expr {$y + 4.8}]
 }
 

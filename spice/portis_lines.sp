@@ -7,9 +7,10 @@
 
 .subckt portis_lines ant tx rx vss
 .param cline=64f lline=159p rline=2.5
-* off arm at the throw, 45 fF at typ and 49 fF at slow (arm bench); 40 fF is taken
-* out of the end capacitor so that wiring still fits
-.param coff=40f
+* The idle arm at its throw, extracted with loop and blocks, is 87 fF at typ and 91 fF at slow
+* (sparam idle_arm figures), more than the 64 fF end capacitor, so the whole end capacitor is
+* taken out and ctx is zero.
+.param coff=64f
 
 * junction, both line ends
 cant ant vss {2*cline}

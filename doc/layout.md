@@ -1,6 +1,6 @@
 # Core layout
 
-The core (portis_core) is one Magic cell of 148.4 by 63.7 um (9447 um2), drawn by
+The core (portis_core) is one Magic cell of 142.4 by 63.7 um (9065 um2), drawn by
 layout/portis_core.tcl from the kit's device generators. Each arm is a column of three rows
 along its own edge, with its rf port at the middle of the column on TopMetal2 and its vss
 plane directly under the rf bus. The rx arm is the mirror image of the tx arm about the
@@ -29,27 +29,34 @@ apart, so neighbouring guard rings overlap.
 
 | device | generator | size | place in the row |
 |---|---|---|---|
-| DC block | Magic cap_rfcmim (guard ring drawn) | w = l = 10 um, feed 3 um | centre 20.25 um from the edge |
-| npn13G2 | KLayout PCell | Nx = 10 | first emitter finger 34.1 um from the edge |
+| DC block | Magic cap_rfcmim (guard ring drawn) | w = l = 10 um, feed 3 um | centre 17.25 um from the edge |
+| npn13G2 | KLayout PCell | Nx = 10 | first emitter finger 32.0 um from the edge |
 | base feed | Magic rppd, bar 0 | w = 1 um, l = 3.7 um | under the device |
 | collector bleed | Magic rppd, bar 0 | w = 0.5 um, l = 10 um | over the device |
 
-The rf bus is 8 um of TopMetal2 over the full column, and each row takes a 5 um finger from it
+The rf bus is 5 um of TopMetal2 over the full column, and each row takes a 5 um finger from it
 to the top-plate feed of its block through two TopVia2. The vss plane under the bus is Metal1
-to TopMetal1, 8 um wide, stitched by four via columns. Its Metal1 continues to the blocks'
-guard rings, which carry vss around each block to the devices.
+and Metal2, stitched by three Via1 columns, and a Via2 to TopVia1 stack under the vss label
+brings it up to TopMetal1. Its Metal1 continues to the blocks' guard rings, which carry vss
+around each block to the devices. The plane is kept low on purpose. A plane reaching
+TopMetal1, as in the first cut, sits 2.8 um under the bus and doubles its capacitance to vss.
 
-The block's bottom-plate feed runs on Metal5 to a Metal5 strip along the device, and a Via1 to
-Via4 stack takes the collector down to a Metal1 strip that widens the collector bar. The
-stack sits about 1 um from the emitter strip to keep the collector capacitance low. The emitter
-strip of the device is tied by Via2 to a Metal3 plane (with Metal4 over the device), which
-returns to the block's guard ring on the device side. The base feeds meet on a Metal2 spine
-56 um from the edge, which is the feed top (ftx, frx). Each bleed runs from the collector to
-its own guard ring and on to the block's ring on Metal1.
+A 1 um Metal5 strip runs from the block's bottom-plate feed to one Via1 to Via4 stack on a
+small Metal1 pad at the near end of the device's collector bar. The bar itself (Metal1,
+0.44 um wide, drawn by the PCell) carries the collector current along the device, and no
+other collector metal runs beside the emitter. The emitter rail of the device (Metal2, drawn
+by the PCell) is carried on in Metal2 to the block's guard ring and joined to it by one Via1.
+The base feeds meet on a Metal2 spine 53 um from the edge, which is the feed top (ftx, frx).
+Each bleed reaches the far end of the collector bar through a Metal2 strap and a Via1, and its
+other end runs to its own guard ring and on to the block's ring on Metal1.
 
-Note that Magic's generator draws the block's feeds on both sides of the plate (TopMetal1
-1.86 um and Metal5 3 um wide), and its extraction reports wfeed = 3u, as in
-spice/portis_arm.sp.
+The block size is set in the first line of the script, and the landing of the finger, the
+Metal5 strip, the emitter joint and the bleed follow the block's guard ring. The floorplan
+stays as drawn for 10 um blocks. Note that the generator draws no block under 7 um, whatever
+size is asked for.
+
+Magic's generator draws the block's feeds on both sides of the plate (TopMetal1 1.86 um and
+Metal5 3 um wide), and its extraction reports wfeed = 3u, as in spice/portis_arm.sp.
 
 ## Array
 
@@ -74,52 +81,16 @@ Every port is labelled in the top cell, in core coordinates (um) from the lower 
 | port | layer | x | y |
 |---|---|---|---|
 | tx | TopMetal2 | 1.0 | 31.8 |
-| rx | TopMetal2 | 147.4 | 31.8 |
-| vdd | Metal1 | 74.2 | 31.8 |
-| vss | TopMetal1 | 1.0 and 147.4 | 29.8 |
-| gtx_n3 to gtx_n0 | Metal3 | 86.5 | 38.67, 37.95, 37.23, 36.51 |
-| grx_n3 to grx_n0 | Metal3 | 61.9 | 24.93, 25.65, 26.37, 27.09 |
-| ftx | Metal2 | 59.0 | 34.1 |
-| frx | Metal2 | 89.4 | 29.5 |
+| rx | TopMetal2 | 141.4 | 31.8 |
+| vdd | Metal1 | 71.2 | 31.8 |
+| vss | TopMetal1 | 1.0 and 141.4 | 29.8 |
+| gtx_n3 to gtx_n0 | Metal3 | 83.5 | 38.67, 37.95, 37.23, 36.51 |
+| grx_n3 to grx_n0 | Metal3 | 58.9 | 24.93, 25.65, 26.37, 27.09 |
+| ftx | Metal2 | 56.0 | 34.1 |
+| frx | Metal2 | 86.4 | 29.5 |
 
 Each arm has its own vss label beside its port, 2 um below it on the plane. The two are
 joined at the level above, so the arms share no return inductance.
-
-## Verification
-
-`signoff run signoff/portis_core.toml` runs the kit's DRC (no violation), LVS (60 devices and
-14 ports match) and the extraction with capacitance only. Its one row, arm_resistance, is
-the real part of the biased arm's impedance at 50 GHz from benches/core_ron.sp. The bench
-drives the tx arm through its array at full-scale code, holds the rx feed low as the
-steering stage does, and uses 50 ohm ports on both throws. The same run also prints the idle
-tx arm's capacitance at its throw.
-
-| figure | netlist | typ | slow | fast | limit |
-|---|---|---|---|---|---|
-| ron_ohm | extracted layout | 3.41 | 4.29 | 2.74 | at most 7 |
-| ron_ohm | schematic | 3.65 | 4.59 | 2.95 | |
-| idle_ff | extracted layout | 100.3 | 104.3 | 96.4 | |
-| idle_ff | schematic | 50.0 | 53.6 | 46.6 | |
-
-The extracted rows come from `signoff run signoff/portis_core.toml` (table in
-build/signoff/portis_core/spec/values.csv) and the schematic rows from
-`signoff sim signoff/portis_core.toml core_ron --corner CORNER --schematic`. The extracted
-core has less resistance because its wiring capacitance at the throw shunts the arm.
-
-The same run reports 272.8 fF of wiring capacitance (portis_core.wiring_fF). The largest
-terms in build/signoff/portis_core/netlists/portis_core.spice are these.
-
-| nets | capacitance (fF) |
-|---|---|
-| tx to vss (and rx to vss) | 17.4 |
-| each collector to vss | 13.3 |
-| vdd to vss | 14.0 |
-| ftx to vdd (and frx to vdd) | 12.8 |
-| ftx to vss (and frx to vss) | 10.9 |
-
-The layout doubles the idle arm's capacitance at its throw. About a third of the increase is
-the bus and the blocks' top-plate feeds at the port, and the rest is the collector wiring
-seen through each block.
 
 ## Loop inductance
 
@@ -130,40 +101,140 @@ and the vss plane back to the port's vss label) is estimated from the drawn geom
 A strip over a plane takes Hammerstad's microstrip inductance in air,
 L' = mu0 / (w/h + 1.393 + 0.667 ln(w/h + 1.444)) for w/h of 1 or more and
 L' = (mu0 / 2 pi) ln(8h/w + w/4h) below. The height h is the dielectric gap between the two
-metals plus one skin depth (0.39 um at 50 GHz) for their internal inductance. Two bars side
-by side take (mu0 / 2 pi) ln(D^2 / (r1 r2)), with D the distance between their centres and
-r = 0.2235 (w + t) for each. Along the device the collector current leaves the plate evenly,
-so that segment counts a third of its length. The block between its feed ends at the outer
-edge of its guard ring is left to the cap_rfcmim model, whose plate and feed inductance is
-8.8 pH at 10 by 10 um with 3 um feeds. Mutual inductance between rows is neglected.
+metals plus one skin depth (0.39 um at 50 GHz) for their internal inductance. The bus and the
+first part of each finger run over the Metal2 plane (h = 9.13 um), and the rest of the finger
+over Metal1. Two bars side by side take (mu0 / 2 pi) ln(D^2 / (r1 r2)), with D the distance
+between their centres and r = 0.2235 (w + t) for each. The Metal5 strip returns through the
+emitter rail's Metal2 below it, and along the device the collector bar returns through the
+emitter rail beside it. There the current leaves the bar evenly, so that segment counts a
+third of its length. The block between its feed ends at the outer edge of its guard ring is
+left to the cap_rfcmim model, whose plate and feed inductance is 8.8 pH at 10 by 10 um with
+3 um feeds. Mutual inductance between rows is neglected.
 
 | branch | segment | conductors | length (um) | width (um) | L (pH) |
 |---|---|---|---|---|---|
-| middle | finger over the plane | TopMetal2 over TopMetal1 | 7.00 | 5.00 | 2.38 |
-| middle | finger to the block's feed | TopMetal2 over Metal1 | 2.65 | 5.00 | 1.48 |
-| middle | block to the first finger | Metal5 beside the Metal3 plane | 3.23 | 1.70 | 2.40 |
-| middle | along the device, a third | Metal5 beside the Metal4 plane | 18.50 | 1.70 | 4.37 |
-| middle | collector stack and emitter | vertical, across the device | 4.30 | 18.50 | 0.72 |
-| middle | total | | | | 11.35 |
-| outer | bus, port to the outer row | TopMetal2 over TopMetal1 | 21.20 | 8.00 | 5.53 |
-| outer | finger over the plane | TopMetal2 over TopMetal1 | 3.00 | 5.00 | 1.02 |
-| outer | finger to the block's feed | TopMetal2 over Metal1 | 2.65 | 5.00 | 1.48 |
-| outer | block to the first finger | Metal5 beside the Metal3 plane | 3.23 | 1.70 | 2.40 |
-| outer | along the device, a third | Metal5 beside the Metal4 plane | 18.50 | 1.70 | 4.37 |
-| outer | collector stack and emitter | vertical, across the device | 4.30 | 18.50 | 0.72 |
-| outer | total | | | | 15.52 |
-| both | port to its vss label | TopMetal1 under TopMetal2 | 2.00 | 8.00 | 0.52 |
+| middle | finger over the bus plane | TopMetal2 over Metal2 | 5.00 | 5.00 | 2.69 |
+| middle | finger to the block's feed | TopMetal2 over Metal1 | 1.65 | 5.00 | 0.92 |
+| middle | block to the collector stack | Metal5 above the emitter rail | 4.35 | 1.00 | 3.91 |
+| middle | along the device, a third | collector bar beside the emitter rail | 18.50 | 0.44 | 4.15 |
+| middle | total | | | | 11.67 |
+| outer | bus, port to the outer row | TopMetal2 over Metal2 | 21.20 | 5.00 | 11.41 |
+| outer | finger over the bus plane | TopMetal2 over Metal2 | 2.50 | 5.00 | 1.35 |
+| outer | finger to the block's feed | TopMetal2 over Metal1 | 1.65 | 5.00 | 0.92 |
+| outer | block to the collector stack | Metal5 above the emitter rail | 4.35 | 1.00 | 3.91 |
+| outer | along the device, a third | collector bar beside the emitter rail | 18.50 | 0.44 | 4.15 |
+| outer | total | | | | 21.74 |
+| both | port to its vss label | TopMetal2 over Metal2 | 2.00 | 5.00 | 1.08 |
 
 The three rows are alike and carry a third of the arm current each, so the arm's loop is
-(L_middle + 2 L_outer) / 9 plus the piece between the port and its vss label, 5.2 pH. The
+(L_middle + 2 L_outer) / 9 plus the piece between the port and its vss label, 7.2 pH. The
 arms are mirror images and have the same loop. This is the inductance in series with the
-whole arm (lloop_tx, lloop_rx in spice/portis.sp). A single row sees 11.4 pH (middle) or
-15.5 pH (outer) besides its block, about 20 and 24 pH with the block's own.
+whole arm (lloop_tx, lloop_rx in spice/portis.sp). A single row sees 11.7 pH (middle) or
+21.7 pH (outer) besides its block, about 20 and 31 pH with the block's own. The lower plane
+makes the outer rows' loops longer than in the first cut (15.5 pH besides the block).
+
+## Verification
+
+`signoff run signoff/portis_core.toml` runs the kit's DRC (no violation), LVS (60 devices and
+14 ports match) and the extraction with capacitance only. Its one row, arm_resistance, is
+the real part of the biased arm's impedance at 50 GHz from benches/core_ron.sp. The bench
+drives the tx arm through its array at full-scale code, holds the rx feed low as the
+steering stage does, and uses 50 ohm ports on both throws. The same run also prints the idle
+tx arm's capacitance at its throw, without the loop inductance.
+
+| figure | netlist | typ | slow | fast | limit |
+|---|---|---|---|---|---|
+| ron_ohm | extracted layout | 3.48 | 4.38 | 2.80 | at most 7 |
+| ron_ohm | schematic | 3.65 | 4.59 | 2.95 | |
+| idle_ff | extracted layout | 82.0 | 85.8 | 78.5 | |
+| idle_ff | schematic | 50.0 | 53.6 | 46.6 | |
+
+The extracted rows come from `signoff run signoff/portis_core.toml` (table in
+build/signoff/portis_core/spec/values.csv, idle_ff in the core_ron logs) and the schematic
+rows from `signoff sim signoff/portis_core.toml core_ron --corner CORNER --schematic`. The
+extracted core has less resistance because its wiring capacitance at the throw shunts the arm.
+
+The same run reports 225.0 fF of wiring capacitance (portis_core.wiring_fF). The largest
+terms in build/signoff/portis_core/netlists/portis_core.spice are these.
+
+| nets | capacitance (fF) |
+|---|---|
+| vdd to vss | 14.0 |
+| ftx to vdd (and frx to vdd) | 12.8 |
+| tx to vss (and rx to vss) | 12.3 |
+| ftx to vss (and frx to vss) | 10.8 |
+| each collector to vss | 7.5 to 7.6 |
+| each collector to its rf port | 2.4 |
+
+## Idle arm capacitance
+
+The idle arm at its throw (idle_arm_sel0_ff of the sparam bench, through lloop_tx, with its
+feed held low as in use) must stay at 64 fF or less at slow. Every figure in this section is
+on the extracted core unless marked as schematic. The idle figures come from
+`signoff sim signoff/portis.toml sparam --corner typ,slow,fast` with the drawing of the row
+and lloop_tx and lloop_rx set to the loop estimate of that drawing. The capacitances are the
+extracted tx to vss and collector to vss terms of the same run (spec/sparam/slow/cells.spice
+in its run folder).
+
+| drawing | change | tx to vss (fF) | each collector to vss (fF) | lloop (pH) | typ (fF) | slow (fF) | fast (fF) |
+|---|---|---|---|---|---|---|---|
+| first cut | | 17.35 | 13.3 | 15 | 117.7 | 123.2 | 112.4 |
+| first cut | | 17.35 | 13.3 | 5.2 | 105.7 | 110.2 | 101.4 |
+| attempt 1 | vss plane under the bus cut down from Metal1 to TopMetal1 to Metal1 and Metal2, bus narrowed from 8 to 5 um | 12.30 | 13.3 | 7.01 | 101.8 | 106.4 | 97.4 |
+| attempt 2 | Metal5 strip and Via1 to Via4 stack along the device removed, bar fed from its near end, Metal3 and Metal4 emitter plane removed, emitter rail carried on in Metal2 to the guard ring | 12.30 | 7.6 | 7.16 | 87.3 | 91.6 | 83.3 |
+| attempt 3, final | collector stack moved onto a Metal1 pad, 0.9 um further from the emitter rail | 12.29 | 7.5 | 7.20 | 87.0 | 91.3 | 83.1 |
+
+In attempt 3 the device was also moved 1.5 um towards its block, with the two guard rings
+merged, to shorten the collector path. The DRC deck refused it (npnG2.c, pSD enclosure of
+Activ inside the NPN substrate tie), so that move was dropped before the run.
+
+The target of 64 fF at slow is not reached. The best drawing gives 91.3 fF at slow, 87.0 at
+typ and 83.1 at fast with a 7.2 pH loop. The schematic core with the same loop gives 51.8,
+55.7 and 48.2 fF (`signoff sim signoff/portis.toml sparam --corner typ,slow,fast --schematic`).
+
+What is left is dominated by the kit's own cells. Extracted alone with the same Magic rules,
+one block (cap_rfcmim, w = l = 10 um, tabwidth 3) has 3.14 fF from its bottom plate to the
+substrate, 2.37 fF from its top plate to the substrate and 2.35 fF between its two feeds.
+One npn13G2 (Nx = 10 PCell) has 1.46 fF from its collector bar to its emitter metal and
+1.19 fF from its collector to the substrate. The table below puts these into the final
+extracted netlist by hand, as an analysis only. Each figure is idle_arm_sel0_ff at slow with
+7.2 pH, from the deck of the final sparam run with its cells.spice changed as stated.
+
+| extracted netlist of the final drawing | slow (fF) |
+|---|---|
+| as extracted | 91.3 |
+| every wiring capacitor removed | 55.7 |
+| only the blocks' and devices' own terms (7.11 fF tx to vss, 5.79 fF per collector to vss, 2.36 fF per collector to tx) | 79.0 |
+| each collector to vss less 3.14 fF, the blocks' bottom plates | 82.9 |
+
+So a core with no wiring at all would still give 79 fF at slow with these blocks and
+devices, 15 fF over the target. The wiring of the final drawing adds about 12 fF on top. Of
+it, 5.2 fF to vss sits on tx, mostly the fringe of the 47.4 um bus along both edges, and
+about 1.7 fF on each collector, of which the bleed strap is 0.6 fF (from a slow run of the
+final drawing without the strap).
+
+The bottom plate is counted twice. Magic's extraction rules treat the Metal5 under the MIM
+layer as ordinary Metal5 (allm5), so its area and fringe capacitance to the substrate is
+extracted, and the device rule (device csubcircuit cap_rfcmim *mimcap m5 +pblock) keeps it.
+The kit's cap_rfcmim model (capacitors_mod.lib) already holds the same oxide as Cox, from the
+bottom plate to its substrate network (Csub and Rsub to the third pin). Cox is
+0.489 + 0.0965 (w + l) + 0.00611 w l + 0.085 wfeed fF with sizes in um, 3.29 fF at this size,
+and its area term (6.1 aF/um2) is close to Magic's 7.1 aF/um2 for Metal5 over the substrate.
+About 3.1 fF of each collector figure is therefore in the netlist twice. It is left there, and
+every figure above includes it. The top plate's feeds to the substrate have no counterpart in
+the model. Whether the VBIC card of npn13G2 already holds part of the device's 1.19 fF to the
+substrate was not checked.
 
 ## Planted fault
 
-tests/faults/missing_emitter_via.patch leaves out the Via2 row that joins the emitter of the
-middle device to its Metal3 plane. The arm cell is shared, so the emitter of xq2 floats in
-both arms. signoff/portis_core.toml lists it as a [[fault]] that rebuilds the layout with
-`make layout` and must fail lvs. With the patch applied, `signoff run
-signoff/portis_core.toml` fails LVS because port vss lacks two npn13g2 emitters.
+tests/faults/missing_emitter_via.patch leaves out the Via1 that joins the emitter rail of the
+middle device (xq2) to its block's guard ring. The arm cell is shared, so the emitter of xq2
+floats in both arms, and lvs fails with port vss lacking two npn13g2 emitters.
+signoff/portis_core.toml lists the patch as a [[fault]] that rebuilds the layout with
+`make layout` and must fail lvs.
+
+A block-size slip was tried as a layout fault too (w = l = 2 um in the script and in
+spice/portis_arm.sp) and is not used. Magic's generator draws no block under 7 um, so the core
+kept 7 um blocks, lvs failed only on the blocks' area, and the extracted isolation stayed above
+the limit (13.4 dB at typ, 14.0 at slow and 12.5 at fast, `signoff sim signoff/portis.toml
+sparam --corner typ,slow,fast` on a patched copy).
