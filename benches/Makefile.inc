@@ -11,7 +11,7 @@ CROSSINGS_TARGETS := $(addprefix crossings-,$(CROSSINGS))
 crossings: $(CROSSINGS_TARGETS)
 
 # signoff sim empties its folder, so the printed figures are kept beside it
-$(CROSSINGS_TARGETS): crossings-%: cosim
+$(CROSSINGS_TARGETS): crossings-%: cosim layout
 	mkdir -p $(CROSSINGS_DIR)
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* -j 1 \
 		--out $(CROSSINGS_DIR)/$* > $(CROSSINGS_DIR)/$*.txt 2>&1; \
