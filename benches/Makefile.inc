@@ -4,6 +4,8 @@ CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_DIR := build/crossings
 CROSSINGS := typ_cold_low fast_hot_low slow_hot_low ss_bcs ff_wcs
 CROSSINGS_BENCHES ?= sparam power arm comparator steer trim system trim_mc
+# mismatch samples for trim_mc, none by default
+CROSSINGS_SAMPLES ?=
 CROSSINGS_TARGETS := $(addprefix crossings-,$(CROSSINGS))
 
 # each corner is one make job on one core: make -j2 crossings runs two at once
@@ -14,6 +16,7 @@ crossings: $(CROSSINGS_TARGETS)
 $(CROSSINGS_TARGETS): crossings-%: cosim layout
 	mkdir -p $(CROSSINGS_DIR)
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* -j 1 \
+		$(if $(CROSSINGS_SAMPLES),--samples $(CROSSINGS_SAMPLES)) \
 		--out $(CROSSINGS_DIR)/$* > $(CROSSINGS_DIR)/$*.txt 2>&1; \
 		status=$$?; cat $(CROSSINGS_DIR)/$*.txt; exit $$status
 

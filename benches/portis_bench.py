@@ -11,12 +11,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FigureError, STATES, printed, read_table, system_figures  # noqa: E402
+from netlist import device_paths  # noqa: E402
 
 SORT_VDD = 1.2
 SORT_TEMP = 27
 IREF = 100e-6
-CLOCK_PERIOD = 100e-9
-START = 3 * CLOCK_PERIOD
+CLOCK_PERIOD = 500e-9
+CLOCK_LOW = 20e-9
+START = CLOCK_PERIOD
 TRIM_OFF = START + 6 * CLOCK_PERIOD
 IL_LIMIT = 3.0
 CODES = range(1, 16)
@@ -37,12 +39,14 @@ CIRCUIT = """\
 vdd vdd 0 {{vdd}}
 xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
 
-* sort controls through 1 kohm; the clock has 200 ps edges
+* sort controls through 1 kohm, 200 ps edges
+* the comparator decides only in the clock's short low phase at the end of each period,
+* so the replica collector has {settle} to settle after each code step
 vtrim trim_src 0 pwl(0 {{trim*vdd}} {trim_off} {{trim*vdd}} {trim_off_end} 0)
 xrtrim trim_src trim_en 0 rppd w=1u l=3.7u
 iref iref 0 pwl(0 {{trim*{iref}}} {trim_off} {{trim*{iref}}} {iref_off_end} 0)
 xrref iref 0 0 rhigh w=0.5u l=370u
-vclk clk_src 0 pulse(0 {{run*vdd}} 0 200p 200p {half} {period})
+vclk clk_src 0 pulse(0 {{run*vdd}} 0 200p 200p {high} {period})
 xrclk clk_src clk 0 rppd w=1u l=3.7u
 vrst rst_src 0 pwl(0 0 {reset} 0 {reset_end} {{run*vdd}})
 vstart start_src 0 pwl(0 0 {start} 0 {start_rise} {{run*vdd}} {start_high} {{run*vdd}} {start_fall} 0)
@@ -88,11 +92,11 @@ TONE_PORTS = """\
 * 50 GHz tone from 50 ohm, on only in the windows; a smooth source, so that it sets no breakpoints
 venvelope envelope 0 pwl({envelope})
 btone tone_src 0 v = v(envelope) * sin(2 * pi * {frequency:g} * time)
-xrant tone_src ant 0 rppd w=4u l=0.72u
-xrtx tx 0 0 rppd w=4u l=0.72u
-xrrx rx 0 0 rppd w=4u l=0.72u"""
+rant tone_src ant 50
+rtx tx 0 50
+rrx rx 0 50"""
 
-ARM_BASE = "@q.xdut.xcore.xarm_{arm}.xq{device}.qnpn13g2[ib]"
+ARM_BASE = "@q.{path}.qnpn13g2[ib]"
 
 
 def sort_search(sweep=True):
@@ -124,16 +128,24 @@ def set_code(code):
     return [f"alterparam set{bit}={(code >> bit) & 1}" for bit in range(4)]
 
 
+def core_base_current():
+    """Sum of the base currents of every npn13G2 in the core. The extracted core is flat and
+    renumbered, so the devices are found in the netlist. The idle arm's bases sit at vss, so the
+    sum is the biased arm's base current."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return " + ".join(ARM_BASE.format(path=path) for path in device_paths(netlist, "portis_core", "npn13g2", "xdut.xcore"))
+
+
 def corner_sparam(code, label, vdd, temp):
     """Control lines: both states at the corner with the code held (None: the search result), base current and insertion loss at 50 GHz."""
+    base_current = core_base_current()
     held = [f"alterparam set{bit}=$held{bit}" for bit in range(4)]
     lines = (held if code is None else set_code(code)) + [f"alterparam vdd={vdd}", "alterparam trim=0", "alterparam run=0"]
     for state in STATES:
-        arm = "rx" if state == 0 else "tx"
         lines += [f"alterparam sel={state}", "reset", f"option temp={temp}", "op",
                   "let seen = " + " + ".join(f"(v(code{bit}) gt {vdd / 2})*{1 << bit}" for bit in range(4)),
                   f"echo \"{label}_seen_sel{state} = $&seen\"",
-                  "let base = " + " + ".join(ARM_BASE.format(arm=arm, device=device) for device in (1, 2, 3)),
+                  f"let base = {base_current}",
                   f"echo \"{label}_ib_sel{state} = $&base\"",
                   "destroy all", "reset", f"option temp={temp}",
                   "sp lin 1 50e9 50e9",
@@ -169,14 +181,16 @@ def arm_figures(text, label):
 
 
 def deck(root, control, rf, sel_source, vdd):
-    half = CLOCK_PERIOD / 2 - 200e-12
+    high = CLOCK_PERIOD - CLOCK_LOW - 200e-12
+    times = {"high": high, "period": CLOCK_PERIOD, "reset": 20e-9, "reset_end": 20.2e-9,
+             "start": START - CLOCK_PERIOD / 4, "start_rise": START - CLOCK_PERIOD / 4 + 0.2e-9,
+             "start_high": START + CLOCK_PERIOD / 4, "start_fall": START + CLOCK_PERIOD / 4 + 0.2e-9,
+             "trim_off": TRIM_OFF, "trim_off_end": TRIM_OFF + 0.2e-9, "iref_off_end": TRIM_OFF + 1e-9}
     circuit = CIRCUIT.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=root, iref=IREF,
-        half=f"{half:.4g}", period=f"{CLOCK_PERIOD:.4g}", reset=f"{20e-9:.4g}", reset_end=f"{20.2e-9:.4g}",
-        start=f"{START - CLOCK_PERIOD / 4:.4g}", start_rise=f"{START - CLOCK_PERIOD / 4 + 0.2e-9:.4g}",
-        start_high=f"{START + CLOCK_PERIOD / 4:.4g}", start_fall=f"{START + CLOCK_PERIOD / 4 + 0.2e-9:.4g}", sort_vdd=SORT_VDD, trim_off=f"{TRIM_OFF:.4g}",
-        trim_off_end=f"{TRIM_OFF + 0.2e-9:.4g}", iref_off_end=f"{TRIM_OFF + 1e-9:.4g}", library=f"{root}/build/cosim/portis_sar_cosim.so",
-        sel_source=sel_source, rf=rf)
+        settle=f"{(CLOCK_PERIOD - CLOCK_LOW) * 1e9:.0f} ns", sort_vdd=SORT_VDD,
+        library=f"{root}/build/cosim/portis_sar_cosim.so", sel_source=sel_source, rf=rf,
+        **{name: f"{value:.6g}" for name, value in times.items()})
     return "PORTIS trim search and arms at the corner\n" + circuit + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
@@ -193,8 +207,8 @@ def simulate(folder, text, name="bench"):
     return log
 
 
-def trim(folder, root, vdd, temp, monte_carlo):
-    control = ["set num_threads=1"] + sort_search(sweep=not monte_carlo)
+def trim(folder, root, vdd, temp):
+    control = ["set num_threads=1"] + sort_search()
     control += corner_sparam(None, "trim", vdd, temp) + corner_sparam(15, "full", vdd, temp)
     text = simulate(folder, deck(root, control, SPARAM_PORTS, "{sel*vdd}", vdd))
     code, nosat = sar_result(text, SORT_VDD)
@@ -207,21 +221,34 @@ def trim(folder, root, vdd, temp, monte_carlo):
         raise FigureError(f"the arms saw code {sorted(seen)} where the search gave {code}")
     print(f"ib_fs_ua = {ib_full:.6g}")
     print(f"ib_trim_ua = {ib_trim:.6g}")
-    if monte_carlo:
-        print(f"il_trim_db = {il_trim:.6g}")
-        print(f"il_pass = {int(il_trim <= IL_LIMIT)}")
-    else:
-        collector = {c: printed(text, f"sweep_col_{c}") for c in CODES}
-        threshold = {c: printed(text, f"sweep_vth_{c}") for c in CODES}
-        sweep = exhaustive_code(collector, threshold)
-        print(f"sweep_code = {sweep}")
-        print(f"code_error = {abs(code - sweep)}")
-        for code_swept in CODES:
-            print(f"sweep_col_{code_swept} = {collector[code_swept]:.6g}")
-        print(f"sweep_vth = {threshold[15]:.6g}")
-        print(f"col_sweep_max_v = {max(collector.values()):.6g}")
-        print(f"col_max_v = {printed(text, 'col_max'):.6g}")
-        print(f"il_delta_db = {il_trim - il_full:.6g}")
+    print(f"il_trim_db = {il_trim:.6g}")
+    print(f"il_pass = {int(il_trim <= IL_LIMIT)}")
+    print(f"il_delta_db = {il_trim - il_full:.6g}")
+
+    collector = {c: printed(text, f"sweep_col_{c}") for c in CODES}
+    threshold = {c: printed(text, f"sweep_vth_{c}") for c in CODES}
+    sweep = exhaustive_code(collector, threshold)
+    print(f"sweep_code = {sweep}")
+    print(f"code_error = {abs(code - sweep)}")
+    for code_swept in CODES:
+        print(f"sweep_col_{code_swept} = {collector[code_swept]:.6g}")
+    print(f"sweep_vth = {threshold[15]:.6g}")
+    print(f"col_sweep_max_v = {max(collector.values()):.6g}")
+    print(f"col_max_v = {printed(text, 'col_max'):.6g}")
+
+
+def pin_codes(text, count, vdd):
+    """Code on the pins in each tone window, from the tone_code<bit>_w<window> measures."""
+    codes = []
+    for window in range(count):
+        code = 0
+        for bit in range(4):
+            level = printed(text, f"tone_code{bit}_w{window}")
+            if abs(level - vdd / 2) < 0.3 * vdd:
+                raise FigureError(f"code{bit} sits at {level:.3g} V in tone window {window}, no logic level")
+            code |= (level > vdd / 2) << bit
+        codes.append(code)
+    return codes
 
 
 def tone_envelope(windows):
@@ -250,15 +277,22 @@ def system(folder, root, vdd, temp):
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
     control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
                 "option method=trap gmin=1e-10", f"tran {SAMPLE:.4g} {windows[-1][1] + 1e-9:.4g} 0 {SAMPLE:.4g}",
+                *(f"meas tran tone_code{bit}_w{index} find v(code{bit}) at={(start + stop) / 2:.6g}"
+                  for index, (start, stop) in enumerate(windows) for bit in range(4)),
                 "linearize v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)",
                 "wrdata system_wave.txt v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)"]
-    simulate(folder, deck(root, control, rf, f"pwl(0 0 {sel})", vdd), "tone")
+    tone = simulate(folder, deck(root, control, rf, f"pwl(0 0 {sel})", vdd), "tone")
+    held = pin_codes(tone, len(windows), vdd)
     measured = [(start + 0.5e-9, stop, *(("tx", "rx") if index % 2 == 0 else ("rx", "tx"))) for index, (start, stop) in enumerate(windows)]
     figures = system_figures(read_table(folder / "system_wave.txt"), measured, vdd / 2)
     print(f"sar_code = {code}")
     print(f"sar_nosat = {int(nosat)}")
     print(f"col_max_v = {printed(text, 'col_max'):.6g}")
     print(f"vth_max_v = {printed(text, 'vth_max'):.6g}")
+    for index, pins in enumerate(held):
+        print(f"tone_code_{index} = {pins}")
+    if any(pins != code for pins in held):
+        raise FigureError(f"the pins held code {held} in the tone windows where the search gave {code}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -272,7 +306,7 @@ def main(argv):
     if argv[1] == "system":
         system(folder, root, vdd, temp)
     else:
-        trim(folder, root, vdd, temp, argv[1] == "trim_mc")
+        trim(folder, root, vdd, temp)
 
 
 if __name__ == "__main__":

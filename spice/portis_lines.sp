@@ -7,21 +7,20 @@
 
 .subckt portis_lines ant tx rx vss
 .param cline=64f lline=159p rline=2.5
-* The idle arm at its throw, extracted with loop and blocks, is 87 fF at typ and 91 fF at slow
-* (sparam idle_arm figures), more than the 64 fF end capacitor, so the whole end capacitor is
-* taken out and ctx is zero.
-.param coff=64f
 
 * junction, both line ends
 cant ant vss {2*cline}
 
+* No capacitor at the throws. The idle arm there, extracted with its loop and blocks, is 87 fF
+* at typ and 91 fF at slow (sparam idle_arm figures), more than the section's 64 fF, so it takes
+* the whole throw-end capacitor. A zero-valued capacitor left in place tripled the time points of
+* the trim search transient.
+
 * antenna to tx
 ltx ant ntx {lline}
 rtx ntx tx {rline}
-ctx tx vss {cline-coff}
 
 * antenna to rx
 lrx ant nrx {lline}
 rrx nrx rx {rline}
-crx rx vss {cline-coff}
 .ends portis_lines

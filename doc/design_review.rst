@@ -1,0 +1,239 @@
+Design review findings
+======================
+
+Each finding of the reviews of the PORTIS plan and of its first circuit is listed with its failing
+case, its severity, the fix, the test or run that covers it, and its state. "signoff run" means
+``signoff run signoff/portis.toml`` (or ``signoff/portis_core.toml`` where named), and "signoff sim
+B --corner C" means one bench at one corner. Figures come from the schematic unless a row says
+extracted.
+
+Severity is high where a row of the specification would be missed or judged wrongly, medium where a
+figure would be wrong but no row would move, and low for records and wording.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - The npn13G2 card has forward and reverse gain in the hundreds, so a saturated arm is ohmic
+       and Ron barely moves with base current. A trim threshold of a few thermal voltages on Vce
+       returns nosat at every corner, or needs more accuracy than the comparator has.
+     - high
+     - Drive is sized to the knee of Ron(Ib). The replica carries a test current from a mirror,
+       and vth lies between the saturated and the unsaturated collector level.
+     - arm bench (Ron, Vbe, Coff); trim at every corner (code_error, il_delta_db); replica sweep
+       in doc/trim.md
+     - closed
+   * - R2
+     - The test current had no compliance, so an unsaturated replica drove its collector towards
+       avalanche and could void a run.
+     - high
+     - A PMOS mirror gated by trim_en sources the test current, so col stays below vdd and nothing
+       flows when idle. The sweep covers codes 1 to 15 and reports 15 where none saturates.
+     - trim prints col_max_v; system prints col_max_v and vth_max_v
+     - closed
+   * - R3
+     - Every new analysis restarts the d_cosim instance with its outputs at zero, so an .sp after
+       the search saw code 0.
+     - high
+     - The bench reads the search result after the transient and sets bench sources in series
+       with the code pins to it, in the same ngspice run.
+     - trim and trim_mc print sar_code and arms_code and exit non-zero where they differ
+     - closed
+   * - R4
+     - Three pi sections left 16.7 fF at the throw against the off arm, and a base feed near
+       190 ohm made Cbc a lossy shunt.
+     - high
+     - One pi section per line, and a 1.0 kohm base resistor per device.
+     - sparam at every corner; arm bench coff_ff
+     - closed
+   * - R5
+     - Vbe at 1.08 V, 0 C and slow is higher than 0.85 V, and resistive drive spreads the
+       full-scale current over corners, so a large full scale fails the power row.
+     - high
+     - Full scale at the Ron knee, about 0.1 mA a device at slow, with a 0.8 mW budget at typical.
+     - power at typical; arm bench Vbe at slow; crossings (doc/crossings.md)
+     - closed
+   * - R6
+     - A base feed ten times too long trips no row, since Ron is ohmic.
+     - medium
+     - The model fault is arm devices at Nx=1.
+     - that fault, with the model
+     - open, comes with the model
+   * - R7
+     - Power handling from breakdown alone is optimistic, because the off arm's collector clamps
+       through the base-collector junction.
+     - medium
+     - A transistor transient of the through throw at 0 C and 85 C gives clamp, compression and
+       breakdown margin for the model and the datasheet.
+     - that transient
+     - open, comes with the model and the datasheet
+   * - R8
+     - A 50 GHz tone through the whole system transient needs 1 ps steps for over 100 ns.
+     - medium
+     - The search runs with no tone, and the tone runs only in 2 ns windows after each settling.
+     - system bench; CI time in the README
+     - closed
+   * - S1
+     - Each bench searched again at the corner's own supply and temperature, while the product
+       keeps one code from wafer sort.
+     - high
+     - trim, trim_mc and system search at 1.2 V and 27 C on the corner's process, hold the code,
+       and measure at the corner's supply and temperature.
+     - trim, trim_mc and system at every corner
+     - closed
+   * - S2
+     - The RF rows must hold on the extracted core, but the models configuration simulated the
+       schematic.
+     - high
+     - The core is drawn and carries its layout key with parasitics "c" in signoff/portis.toml.
+     - sparam on the extracted core at three corners
+     - closed
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R9
+     - ngspice 45 names each complex vector twice with wr_vecnames, and the reader took the
+       imaginary part as the whole S-parameter (typ, full scale: printed 1.50 / 23.5 / 11.1 dB,
+       true 1.475 / 23.37 / 10.41 dB).
+     - high
+     - benches/figures.py pairs equal adjacent names into one complex column and fails on a split
+       pair.
+     - tests/test_sparam_reader.py runs ngspice on tests/cases/attenuator_two_port.sp and compares
+       magnitude and phase with the closed form; the old reader fails it
+     - closed
+   * - R10
+     - cap_cmim is 55 mohm and an ideal capacitor. With the kit's RF model of the same capacitor
+       the return-loss row kept 0.08 dB at slow.
+     - high
+     - The DC blocks are cap_rfcmim, drawn with the guard ring, and sized with the loop.
+     - sparam on the extracted core at three corners
+     - closed; extracted sparam at typ, slow and fast: insertion loss 1.66 / 1.81 / 1.56 dB, return loss 9.93 / 9.58 / 10.27 dB
+   * - R11
+     - Code 0 left the selected arm without array and pull-down (typ: 4.3 dB loss, 4.4 dB
+       isolation).
+     - high
+     - The steering stage reads code 0 as full scale (a NOR4 of the code bits into an OAI21 per
+       bit and arm).
+     - sparam prints code0_* figures, row routing_code0 at every corner
+     - closed
+   * - R12
+     - trim_mc could not see a wrong search, since code 1 already meets the loss row.
+     - high
+     - trim_mc keeps the replica sweep and prints code_error and il_delta_db for every sample.
+     - own rows trim_mc_code and trim_mc_il_delta, 40 samples at slow
+     - closed; rows trim_mc_code and trim_mc_il_delta of signoff/portis.toml
+   * - R13
+     - The lines' end capacitance left 74 to 78 fF at the throw against 64 fF, and Coff was
+       measured with a floating feed.
+     - high
+     - The idle arm is measured at its throw through the loop, feed held low, and the line ends
+       are set from it.
+     - sparam prints idle_arm_sel0_ff and idle_arm_sel1_ff; arm bench coff_ff with the feed held
+     - closed; the extracted idle arm (91.3 fF at slow) exceeds the section, so the line end is zero (doc/rf.md), see R22
+   * - R14
+     - The benches' 50 ohm ports were rppd of 58 to 78 ohm.
+     - medium
+     - Plain 50 ohm port resistors in system, power and steer.
+     - system, power, steer
+     - closed
+   * - R15
+     - The trimmed base-current spread was given for three corners only, and the crossing runs
+       could not be repeated.
+     - low
+     - The README states what the trim equalises and the spread over the ranges. The crossing
+       configuration is committed with a make target.
+     - make crossings (doc/crossings.md)
+     - closed; the README gives the spread over the crossings, and make crossings repeats the runs
+   * - R16
+     - Every sparam, trim and trim_mc log holds hundreds of r3_cmc vmax warnings.
+     - low
+     - The step that makes them is found and the final operating point shown (doc/failures.md).
+     - doc/failures.md
+     - closed
+   * - R17
+     - Power handling is set by the idle arm's base-collector junction, and its peak Vce passes
+       BVceo about 4 dB below P1dB.
+     - medium
+     - The datasheet rates power by the lower of P1dB and the breakdown limit.
+     - power transient at 0 C and 85 C
+     - open, comes with the model and the datasheet
+   * - R18
+     - A saturated npn13G2 fed through 1 kohm drifts off its operating point in transient, more
+       at finer steps, and transient isolation moves with it.
+     - medium
+     - Every transient figure of a saturated arm states its step and is checked at half the step.
+     - system bench at two steps
+     - open, comes with the power transient
+   * - R19
+     - A row of three devices with rf entering at its centre makes about 40 pH of loop, which
+       fails isolation and return loss at slow.
+     - high
+     - Each arm is a column along its own edge with the port at its midpoint and the vss plane
+       under the rf bus.
+     - layout/portis_core.tcl; doc/layout.md
+     - closed; loop estimate 7.2 pH per arm (doc/layout.md)
+   * - R20
+     - Capacitance-only extraction never sees the arm loop, so the RF rows would pass a core that
+       fails.
+     - high
+     - The loop inductance is estimated from the drawn geometry and enters spice/portis.sp as
+       lloop_tx and lloop_rx.
+     - sparam with those inductors on the extracted core
+     - closed; lloop_tx and lloop_rx of 7.2 pH from layout/loop.py on the extracted core
+   * - R21
+     - A block tuned to its own series resonance leaves the loop in the biased arm (return loss
+       8.2 dB, isolation 16.6 dB with a 25 pH loop).
+     - high
+     - Each block is sized so that block, its share of the loop and the device resonate near
+       50 GHz.
+     - sparam at three corners; block size sweep (make block-sweep) in doc/rf.md
+     - closed; the resonance falls at 14 um with the 7.2 pH loop, and the blocks stay at 10 um to hold down the idle arm (doc/rf.md)
+   * - R22
+     - Three 0.5 pF rfcmim add about 17 fF of substrate network, so the idle arm exceeds what one
+       pi section holds.
+     - high
+     - The idle arm is held at 64 fF or less at slow, with substrate networks, loop and wiring.
+     - own rows idle_arm_tx and idle_arm_rx (sparam idle_arm figures, 64 fF at most)
+     - open; 91.3 fF at slow after three recorded layout attempts, rows idle_arm_tx and idle_arm_rx in signoff/pending
+   * - R23
+     - With code 0 read as full scale, a code lost between the search and the tone run no longer
+       shows in any RF figure.
+     - high
+     - The system bench prints the code on the pins during the tone windows and exits non-zero
+       where it differs from the search result.
+     - system
+     - closed; system prints tone_code_0 to tone_code_2
+   * - R24
+     - About 1 in 20 trim searches on held-out draws at typ stopped with 'timestep too small'.
+     - high
+     - Find the cause and fix it without weakening the design.
+     - held-out samples at typ and slow, once (doc/trim.md)
+     - open; no stop in 60 held-out samples at typ (10 MHz clock, former line ends) nor in 18 held-out draws at slow (26 runs over both clocks) and the 26 sign-off samples that ran, so the cause is not found and no change is made (doc/trim.md)
+   * - R25
+     - The comparator decided 50 ns after a code step, while the replica needs about 100 ns to
+       settle, so half the searches at slow ended one code high.
+     - high
+     - Each decision gets the settling that it needs (doc/trim.md).
+     - count of samples matching the sweep exactly, in doc/trim.md
+     - closed; 2 MHz clock with a 20 ns low phase, 7 of 8 held-out samples at slow equal to the sweep against 4 of the same 8 before (doc/trim.md)

@@ -8,14 +8,14 @@ PORTIS is a single-pole double-throw transmit/receive switch macro for the anten
                       |   quarter wave ------------ tx ---------+---- tx
                       |   quarter wave ------------ rx ---------+---- rx
                       +-----------------------------|------|----+
-                                                    |      |
+                                          lloop_tx  |      |  lloop_rx (7.2 pH each)
    +------------------------ portis_core -----------|------|--------+
-   |  portis_arm tx (3 x npn13G2, 1 pF blocks) -----+      |        |
-   |  portis_arm rx (3 x npn13G2, 1 pF blocks) ------------+        |
-   |  portis_array tx, portis_array rx (15 unit PMOS each)          |
+   |  portis_arm tx (3 x npn13G2, 0.15 pF cap_rfcmim blocks)       |
+   |  portis_arm rx (3 x npn13G2, 0.15 pF cap_rfcmim blocks)       |
+   |  portis_array tx, portis_array rx (15 unit PMOS, 2 dummies)    |
    +-------------^---------------------------^----------------------+
                  | gtx_n[3:0], ftx          | grx_n[3:0], frx
-   sel, code --> portis_steer (inverters, NAND2 per bit, feed pull-downs)
+   sel, code --> portis_steer (inverters, NOR4 code-0 detect, OAI21 per bit, feed pull-downs)
 
    code, trim_en, iref --> portis_replica (slice, test current mirror, vth) --> col, vth
    clk, trim_en ---------> portis_comparator (StrongARM and SR latch) ------> sat
@@ -28,6 +28,14 @@ PORTIS is a single-pole double-throw transmit/receive switch macro for the anten
 | 1 | tx | ant to rx |
 
 The ports of the top cell (spice/portis.sp) are ant, tx, rx, vdd, vss, sel, code3 to code0, trim_en, clk, iref and sat. The supply is 1.2 V (1.08 V to 1.32 V) over 0 C to 85 C.
+
+Code 0 on the pins is read as full scale, so an unsorted die, or code pins that come up low, still routes with full drive.
+
+The DC blocks carry the kit's RF model of the MIM capacitor (cap_rfcmim) in simulation and are drawn with the guard ring that makes the extraction name them so. At 50 GHz the plain cap_cmim card, an ideal capacitor, leaves out the plate and feed inductance and the substrate network, which together cost the return-loss row almost all of its margin (doc/rf.md). The feed bypass carries no 50 GHz current and stays on cap_cmim.
+
+The core (portis_core, both arms and both arrays) is drawn in Magic by `make layout` and measures 142.4 by 63.7 um (9065 um2). Magic extracts capacitance only, so the arm loop inductance estimated from the drawing (layout/loop.py) stands in spice/portis.sp as lloop_tx and lloop_rx. The lines, the steering stage, the replica and the comparator are not drawn.
+
+![core layout](doc/portis_core_layout.png)
 
 ## Results
 
@@ -69,22 +77,31 @@ Run every test and the sign-off, as CI does:
 
     make test
 
-`make test` builds the SAR's Verilator library from source, runs the tests of the project's own measurement code and the SAR in ngspice, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and ends with a line that counts the tests. CI (.ci/run) installs what it needs and calls it.
+`make test` builds the SAR's Verilator library and the core's layout from source, runs the tests of the project's own measurement code and the SAR in ngspice, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and ends with a line that counts the tests. CI (.ci/run) installs what it needs and calls it.
+
+Targets outside CI, whose results are recorded in doc/:
+
+| target | runs | recorded in |
+|---|---|---|
+| `make layout-png` | renders doc/portis_core_layout.png from the core's GDS | doc/layout.md |
+| `make block-sweep` | sparam on the schematic core for several DC block sizes | doc/rf.md |
+| `make -j5 crossings` | the benches at the five crossings of the specification's ranges beyond its corners (CROSSINGS_BENCHES selects benches) | doc/crossings.md |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3, GNU make, a C++ compiler, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`. `signoff run` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with d_cosim, Verilator, Magic, KLayout, Python 3, GNU make, patch, a C++ compiler, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`. `signoff run` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Layout of the project
 
 | folder | holds |
 |---|---|
 | spice/ | one block a file |
+| layout/ | the core's Magic script, the npn13G2 PCell script, the EXTBlock fix-up, the loop estimate and the PNG renderer |
 | benches/ | ngspice decks, and the trim and system benches (benches/portis_bench.py) with their figure code (benches/figures.py) |
 | rtl/ | the SAR and its d_cosim wrapper |
 | signoff/ | the configuration, the copied limits file and the pending list |
 | tests/ | tests of the measurement code, the SAR test in ngspice, cases/ and the planted faults in faults/ |
-| doc/ | design review table, trim procedure, crossings and design failures |
+| doc/ | design review table (design_review.rst), RF design, core layout, trim procedure, crossings and design failures |
 
 ## CI time
 

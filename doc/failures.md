@@ -4,7 +4,7 @@ Each failure met while building PORTIS, with its cause and fix.
 
 ## Search read one code high at a 25 MHz clock
 
-At typical the search returned code 4 where the exhaustive sweep of the replica gave 3 (trim bench, 40 ns clock period). The replica base is fed through 40 kohm into a saturated device, whose stored charge takes tens of nanoseconds to settle after a code step, so the comparator judged code 3 before the collector had fallen. The sort clock was lowered to 10 MHz (100 ns period, 50 ns of settling before each decision), after which the search and the sweep agree at every corner.
+At typical the search returned code 4 where the exhaustive sweep of the replica gave 3 (trim bench, 40 ns clock period). The replica base is fed through 40 kohm into a saturated device, whose stored charge takes tens of nanoseconds to settle after a code step, so the comparator judged code 3 before the collector had fallen. The sort clock was first lowered to 10 MHz at 50% duty (50 ns of settling before each decision), which still left held-out mismatch samples one code off the sweep, and then set to 2 MHz with a 20 ns low phase at the end of each period (480 ns of settling, doc/trim.md).
 
 ## Tone transient stopped in the saturated arm
 
@@ -53,3 +53,15 @@ The arms' DC blocks were cap_cmim, which the kit models as an ideal capacitor wi
 ## Code 0 left the switch unbiased
 
 The steering stage enabled an arm's array from the code bits alone, so with code 0 the selected arm had neither its array nor its pull-down, and its feed floated near 0.39 V. At typical the switch then gave 4.3 dB of loss and 4.4 dB of isolation, so an unsorted die or code pins that come up at zero would pass transmit power to the receive throw. The steering stage now reads code 0 as full scale (a NOR4 of the code bits into one OAI21 per bit and arm), and the sparam bench runs code 0 in both states, which the routing_code0 row of signoff/portis.toml holds at 9 dB of margin.
+
+## Idle arm over the line's end capacitance
+
+One pi section of each line holds 64 fF at its throw, and the idle arm must fit in it. The schematic core gives 55.7 fF at slow with the 7.2 pH loop, but the extracted core of the first drawing gave 110 fF, because the rf bus over a full plane stack and the collector straps over the emitter planes added about 17 fF on each throw and 13 fF on each collector. Three recorded layout changes brought it to 91.3 fF at slow (doc/layout.md), and with no wiring at all the blocks and devices alone extract to 79 fF, so the limit is not reached with three npn13G2 of Nx = 10 and 10 um blocks. The throw-end capacitor of the lines was removed, which keeps return loss at 9.58 dB at slow on the extracted core (doc/rf.md), and the own rows idle_arm_tx and idle_arm_rx stay unmet in signoff/pending.
+
+## Zero-valued line-end capacitor slowed the search transient
+
+With the throw-end capacitor set to cline less coff, a coff equal to cline left a capacitor of 0 F at each throw. The first 600 ns of the trim search transient at slow then took 23,049 time points, against 12,030 with the capacitor removed and 7,181 with the former 24 fF (one mismatch sample's deck run alone with `ngspice -b` on one thread). The capacitors are now removed from spice/portis_lines.sp.
+
+## Base-current probes on the extracted core
+
+The trim benches summed the arm base currents through device probes named by the schematic hierarchy (@q.xdut.xcore.xarm_tx.xq1.qnpn13g2[ib]). Once the core was simulated extracted, its devices are flat and renumbered, and every trim_mc run at the crossings stopped with 'no such device'. The benches now find every npn13G2 under portis_core in the netlist that they include (benches/netlist.py, tests/test_netlist.py) and sum all six base currents, which equals the biased arm's because the idle arm's bases sit at vss.

@@ -61,20 +61,24 @@ at 11 um.
 ## Line ends
 
 Each line is one pi section (159 pH, 64 fF at each end). At the throw, the end capacitor and
-the idle arm are in parallel, so the end capacitor is cline less coff, where coff is the idle
+the idle arm are in parallel, so the end capacitor is what the section holds less the idle
 arm's capacitance at its throw. The sparam bench measures that capacitance at 50 GHz through
 the loop inductor with the arm's feed held low by the steering stage, as in use
 (idle_arm_sel0_ff and idle_arm_sel1_ff). On the extracted core it is 87.0 fF at typ, 91.3 fF at
-slow and 83.1 fF at fast, more than the 64 fF that the section holds, so coff is 64 fF and the
-throw-end capacitor is zero. The idle_arm_tx and idle_arm_rx rows of signoff/portis.toml hold
-the 64 fF, and stay unmet (signoff/pending). The layout attempts and what is left are in
-doc/layout.md.
+slow and 83.1 fF at fast, more than the 64 fF that the section holds, so the throw ends carry
+no capacitor. The idle_arm_tx and idle_arm_rx rows of signoff/portis.toml hold the 64 fF and
+stay unmet (signoff/pending). The layout attempts and what is left are in doc/layout.md.
 
 The excess of the idle arm over the section detunes the selected path only mildly. On the
-extracted core (`signoff sim signoff/portis.toml sparam --corner typ,slow,fast`, 7.2 pH loop):
+extracted core (`signoff sim signoff/portis.toml sparam --corner typ,slow,fast`, 7.2 pH loop),
+with the throw-end capacitor at 64 fF less an assumed arm capacitance:
 
-| coff (fF) | insertion loss typ / slow / fast (dB) | return loss typ / slow / fast (dB) |
+| throw-end capacitor (fF) | insertion loss typ / slow / fast (dB) | return loss typ / slow / fast (dB) |
 |---|---|---|
-| 40, before | 2.33 at slow | 7.47 at slow |
-| 54 | 1.83 / 2.00 / 1.72 | 9.02 / 8.68 / 9.39 |
-| 64 | 1.66 / 1.81 / 1.56 | 9.93 / 9.58 / 10.27 |
+| 64, none taken out | 3.30 / 3.52 / 3.14 | 5.11 / 5.08 / 5.20 |
+| 24, the first circuit's | 2.33 at slow | 7.47 at slow |
+| 10 | 1.83 / 2.00 / 1.72 | 9.02 / 8.68 / 9.39 |
+| none | 1.66 / 1.81 / 1.56 | 9.93 / 9.58 / 10.27 |
+
+The first row is the planted fault tests/faults/line_end_uncorrected.patch, which return loss
+catches.

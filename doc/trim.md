@@ -5,19 +5,19 @@
 The code is found once at wafer sort, at 1.2 V and 27 C, and then held on the code pins.
 
 1. Apply vdd, hold trim_en at 1 and sink the reference current of 100 uA from iref. The replica and the comparator are powered only while trim_en is 1.
-2. Run the clock on clk at 10 MHz or slower, with rst_n released and start asserted over one rising edge.
-3. The SAR tries 8, then each lower bit, reading sat at each rising edge. After five rising edges it drives the result and asserts done.
+2. Run the clock on clk with a period of 500 ns or longer and a low phase of 20 ns at the end of each period (2 MHz, high for 480 ns, a duty of 96%). Release rst_n and assert start over one rising edge.
+3. The SAR tries 8, then each lower bit. It steps the code on each rising edge, the comparator evaluates in the low phase that ends the period, and the SAR reads sat at the next rising edge. After five rising edges it drives the result and asserts done.
 4. Read the code and nosat, release trim_en and iref, and set the code pins to the result.
 
 The result is one above the largest code whose replica is not saturated. Where code 15 is still not saturated, the result is 15 and nosat is asserted. A nosat die runs at full scale.
 
-The clock is slow because the replica base is fed through 40 kohm into a saturated device, which takes tens of nanoseconds to settle after a code step. At 25 MHz the search read one code high at typical (doc/failures.md).
+The comparator is held in reset while clk is high and decides while it is low, so the high phase is the time that the replica has to settle after a code step. The replica base is fed through 40 kohm into a device that saturates, and near the edge of saturation its collector settles over a few hundred nanoseconds. A decision taken early can go wrong in either direction. A collector that is still falling reads as not saturated, and one still rising from a saturated code reads as saturated. The low phase only has to cover the comparator's decision, which takes 2.1 ns for a 10 mV input at slow (clk_to_sat_ps from `signoff sim signoff/portis.toml comparator --corner slow --schematic`). The clock edges are 200 ps in the benches.
 
 ## Replica and threshold
 
-The replica is one arm device (npn13G2, Nx=10) with a base feed and a switch array scaled to about 1/40 of the drive of one arm device, so that its saturation threshold is a few milliamperes. A PMOS mirror gated by trim_en sources 28 times iref (2.8 mA) into its collector (col), so col never rises above vdd by more than the coupling of a clock edge (col_max_v, at most 1.2009 V at 1.2 V in the trim and system benches). An NMOS holds col at vss while trim_en is low. A second mirror branch sources iref into 3.5 kohm of rppd to make vth, which is bypassed by 1.0 pF against the comparator's kickback. sat is 1 when col is below vth.
+The replica is one arm device (npn13G2, Nx=10) with a base feed and a switch array scaled to about 1/40 of the drive of one arm device, so that its saturation threshold is a few milliamperes. A PMOS mirror gated by trim_en sources 28 times iref (2.8 mA) into its collector (col), so col never rises above vdd by more than the coupling of a clock edge (col_max_v). An NMOS holds col at vss while trim_en is low. A second mirror branch sources iref into 3.5 kohm of rppd to make vth, which is bypassed by 1.0 pF against the comparator's kickback. sat is 1 when col is below vth.
 
-The collector against code at the sort condition, from the trim bench (`signoff run`, sweep_col_N and sweep_vth, schematic):
+The collector against code at the sort condition, from the trim bench on the schematic (`signoff sim signoff/portis.toml trim --corner typ,slow,fast --schematic`, sweep_col_N and sweep_vth):
 
 | code | col typ (V) | col slow (V) | col fast (V) |
 |---|---|---|---|
@@ -43,4 +43,48 @@ Saturated, col sits at 0.05 V to 0.22 V, and unsaturated above 0.7 V, so vth lie
 
 ## Holding the code
 
-Each corner bench of the trim runs the search at the sort condition on the corner's process and then measures the arms at the corner's own supply and temperature with that code held. il_delta_db is the insertion loss at the held code less that at full scale, and stays under 0.3 dB at every corner because the held code puts every arm device above the knee of Ron against base current (about 60 uA a device, arm bench).
+Each corner bench of the trim runs the search at the sort condition on the corner's process and then measures the arms at the corner's own supply and temperature with that code held. il_delta_db is the insertion loss at the held code less that at full scale. It stays under 0.3 dB because the held code puts every arm device above the knee of Ron against base current (about 60 uA a device, arm bench).
+
+| corner | search | sweep | code_error | il_delta_db (dB) | col_max_v (V) |
+|---|---|---|---|---|---|
+| typ | 3 | 3 | 0 | 0.0296 | 1.2009 |
+| slow | 12 | 12 | 0 | 0.0030 | 1.2008 |
+
+These are from `signoff sim signoff/portis.toml trim --corner typ,slow,fast --schematic` on the schematic. The fast run did not finish (see Failures). The system bench at typ (`signoff sim signoff/portis.toml system --corner typ --schematic`) found code 3, read code 3 on the pins in each of its three tone windows (tone_code_0 to tone_code_2), and gave col_max_v of 1.2009 V and a route margin of 16.34 dB.
+
+## Mismatch
+
+trim_mc runs the same search, replica sweep and arm measurements on each mismatch sample at slow, so code_error and il_delta_db are judged on every sample. The trimmed codes over the sign-off's own draw at slow, from `signoff sim signoff/portis.toml trim_mc --corner slow --samples 40 --schematic` on the schematic, are given below. That run was stopped after 26 of its 40 samples (samples 1 to 26).
+
+| trimmed code | samples |
+|---|---|
+| 11 | 8 |
+| 12 | 15 |
+| 13 | 2 |
+| 14 | 1 |
+
+No sample asserted nosat, every sample matched the sweep (code_error 0), and il_delta_db was at most 0.0045 dB.
+
+## Failures
+
+### Search one code off the sweep at a 10 MHz clock
+
+With a 10 MHz clock at 50% duty, each decision fell 50 ns after the code step, before the replica collector had settled. On held-out mismatch samples the search ended one code away from the exhaustive sweep of the replica, above it where the collector was still falling and below it where it was still rising from a saturated code. The clock was changed to the 2 MHz clock with a 20 ns low phase described above, so that each decision falls 480 ns after the code step.
+
+The table counts held-out mismatch samples at slow whose search result equals the exhaustive sweep, on the schematic. The sweep is the same for both clocks on every sample, because it is a DC sweep of the replica alone.
+
+| clock | samples | equal to the sweep | one code above | one code below |
+|---|---|---|---|---|
+| 10 MHz, 50% duty | 80001 to 80018 | 11 | 5 | 2 |
+| 10 MHz, 50% duty | 80001 to 80008 | 4 | 2 | 2 |
+| 2 MHz, 20 ns low | 80001 to 80008 | 7 | 1 | 0 |
+
+The 10 MHz rows come from `signoff sim signoff/portis.toml trim_mc --corner slow --samples 44 --seed 8 --schematic` with the former clock, stopped after 18 samples. The 2 MHz row comes from `signoff sim signoff/portis.toml trim_mc --corner slow --samples 10 --seed 8 --schematic`, stopped after 8 samples. At typ the former clock gave the sweep's code on 55 of 60 held-out samples and one code above on the other 5 (`signoff sim signoff/portis.toml trim_mc --corner typ --samples 60 --seed 7 --schematic`, samples 70001 to 70060). A sample whose collector lies within the comparator's offset of vth at the edge code can still differ from the sweep by one code at any clock. Sample 80008 is such a sample. Its collector lies 11 mV below vth at code 11, and the search ends at 12 with both clocks.
+
+### Timestep stop in the search
+
+A search that stops with 'timestep too small' voids its sample. No such stop was met on any draw simulated for this note: the 60 samples at typ and 18 at slow with the 10 MHz clock listed above, and with the 2 MHz clock the 26 sign-off samples and 8 held-out samples at slow. The cause is therefore not known, and neither the bench nor the design carries a change for it. The runs with the 10 MHz clock were simulated with a line-end capacitor of 24 fF at each throw (coff of 40 fF in spice/portis_lines.sp), which does not change the replica but does change the arms.
+
+### Trim bench at fast over its time limit
+
+The trim bench at fast stopped when its ngspice run passed the bench's limit of 1500 s (`signoff sim signoff/portis.toml trim --corner typ,slow,fast --schematic`). The cause has not been isolated. The search transient at fast is as slow with the former 10 MHz clock, 15 pH arm loops and 24 fF line ends as it is with the present clock, loops and lines.
