@@ -5,14 +5,14 @@ CONFIG := signoff/portis.toml
 all: cosim
 
 # whole circuit at typical: trim search through d_cosim, then sel toggled with the tone
-typ: cosim layout
+typ: cosim extract
 	signoff sim $(CONFIG) system --corner typ
 	signoff sim $(CONFIG) sparam --corner typ
 
-test: cosim layout
+test: cosim extract
 	bash tests/run
 
-signoff: cosim layout
+signoff: cosim extract
 	signoff run $(CONFIG)
 
 clean:

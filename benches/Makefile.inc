@@ -13,7 +13,7 @@ CROSSINGS_TARGETS := $(addprefix crossings-,$(CROSSINGS))
 crossings: $(CROSSINGS_TARGETS)
 
 # signoff sim empties its folder, so the printed figures are kept beside it
-$(CROSSINGS_TARGETS): crossings-%: cosim layout
+$(CROSSINGS_TARGETS): crossings-%: cosim extract
 	mkdir -p $(CROSSINGS_DIR)
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $* -j 1 \
 		$(if $(CROSSINGS_SAMPLES),--samples $(CROSSINGS_SAMPLES)) \

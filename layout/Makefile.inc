@@ -6,8 +6,13 @@ NPN_GDS := $(LAYOUT_DIR)/npn13g2_nx10.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
-.PHONY: layout layout-png
+EXTRACTED := build/extracted/portis_core.spice
+EXTRACTED_SELFT := build/extracted/portis_core_selft.spice
+
+.PHONY: layout layout-png extract
 layout: $(LAYOUT_GDS)
+
+extract: $(EXTRACTED_SELFT)
 
 layout-png: doc/portis_core_layout.png
 
@@ -23,6 +28,11 @@ $(LAYOUT_GDS): layout/portis_core.tcl layout/extblock.py $(NPN_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/portis_core.tcl < /dev/null
 	test -s $(LAYOUT_DIR)/portis_core_magic.gds
 	SOURCE_GDS=$(LAYOUT_DIR)/portis_core_magic.gds OUTPUT_GDS=$@ klayout -zz -r layout/extblock.py
+
+# the sign-off's own extraction, then selft=0 put back on the npn13G2 devices
+$(EXTRACTED_SELFT): $(LAYOUT_GDS) layout/selft.py signoff/portis_core.toml
+	signoff extract signoff/portis_core.toml portis_core
+	python3 layout/selft.py $(EXTRACTED) $@
 
 doc/portis_core_layout.png: $(LAYOUT_GDS) layout/render.py
 	SOURCE_GDS=$< OUTPUT_PNG=$@ WIDTH=800 klayout -zz -r layout/render.py

@@ -65,3 +65,7 @@ With the throw-end capacitor set to cline less coff, a coff equal to cline left 
 ## Base-current probes on the extracted core
 
 The trim benches summed the arm base currents through device probes named by the schematic hierarchy (@q.xdut.xcore.xarm_tx.xq1.qnpn13g2[ib]). Once the core was simulated extracted, its devices are flat and renumbered, and every trim_mc run at the crossings stopped with 'no such device'. The benches now find every npn13G2 under portis_core in the netlist that they include (benches/netlist.py, tests/test_netlist.py) and sum all six base currents, which equals the biased arm's because the idle arm's bases sit at vss.
+
+## Extracted core lost selft=0
+
+The arm devices carry selft=0 in spice/portis_arm.sp, because the self-heating node of the kit's npn13G2 returns NaN at zero bias. The extracted netlist carries only what is drawn, so its six npn13G2 came back with the kit's default of selft=1. At the slow, hot, low-supply crossing the trim bench's operating point with the code held (85 C) then failed with 'timestep too small' in an idle arm device, and every node read NaN. The netlist that the sign-off simulates is now the extraction with selft=0 put back on each npn13G2 (layout/selft.py, `make extract`, the extracted key of the core in signoff/portis.toml), and the same operating point converges. This is also a likely cause of the 'timestep too small' stops on mismatch draws that doc/trim.md could not reproduce on the schematic, which already carried selft=0; that was not checked.
