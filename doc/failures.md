@@ -68,4 +68,4 @@ The trim benches summed the arm base currents through device probes named by the
 
 ## Extracted core lost selft=0
 
-The arm devices carry selft=0 in spice/portis_arm.sp, because the self-heating node of the kit's npn13G2 returns NaN at zero bias. The extracted netlist carries only what is drawn, so its six npn13G2 came back with the kit's default of selft=1. At the slow, hot, low-supply crossing the trim bench's operating point with the code held (85 C) then failed with 'timestep too small' in an idle arm device, and every node read NaN. The netlist that the sign-off simulates is now the extraction with selft=0 put back on each npn13G2 (layout/selft.py, `make extract`, the extracted key of the core in signoff/portis.toml), and the same operating point converges. This is also a likely cause of the 'timestep too small' stops on mismatch draws that doc/trim.md could not reproduce on the schematic, which already carried selft=0; that was not checked.
+The arm devices carry selft=0 in spice/portis_arm.sp, because the self-heating node of the kit's npn13G2 returns NaN at zero bias. The extracted netlist carries only what is drawn, so its six npn13G2 came back with the kit's default of selft=1. At the slow, hot, low-supply crossing the trim bench's operating point with the code held (85 C) then failed with 'timestep too small' in an idle arm device, and every node read NaN. The netlist that the sign-off simulates is now the extraction with selft=0 put back on each npn13G2 (layout/selft.py, `make extract`, the extracted key of the core in signoff/portis.toml), and the same operating point converges.
