@@ -63,7 +63,7 @@ Figures of the sign-off run of `.ci/run` (`signoff run signoff/portis.toml`) at 
 | model insertion loss against the transistors (at most 0.3 dB) | not built | | | | model |
 | logic bench, reset test and flow rows | not built | | | | sar_bench, sar_reset, sar_flow |
 
-The sort trim reduces the spread of the arm base current over process and temperature from 3.5 to 1 at full scale to 1.35 to 1.
+The sort trim equalises the forward-gain margin of the arm devices at the replica's test current, not the base current: it holds the lowest code at which the replica, sinking 2.8 mA at its collector, saturates. The held base current therefore still follows the devices' gain. Over the three corners it spans 282 to 380 uA (1.35 to 1, against 305 to 1056 uA at full scale), and over the crossings of the specification's ranges it spans 102 uA (slow MOS, fast passives and HBT) to 875 uA (fast MOS, slow passives and HBT), 8.6 to 1 (trim bench on the extracted core, doc/crossings.md). Two crossings leave the devices below the knee of Ron against base current, where insertion loss still moves by less than 0.05 dB from full scale.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 

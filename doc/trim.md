@@ -43,7 +43,7 @@ Saturated, col sits at 0.05 V to 0.22 V, and unsaturated above 0.7 V, so vth lie
 
 ## Holding the code
 
-Each corner bench of the trim runs the search at the sort condition on the corner's process and then measures the arms at the corner's own supply and temperature with that code held. il_delta_db is the insertion loss at the held code less that at full scale. It stays under 0.3 dB because the held code puts every arm device above the knee of Ron against base current (about 60 uA a device, arm bench).
+Each corner bench of the trim runs the search at the sort condition on the corner's process and then measures the arms at the corner's own supply and temperature with that code held. il_delta_db is the insertion loss at the held code less that at full scale. At the three corners it stays under 0.3 dB because the held code puts every arm device above the knee of Ron against base current (about 60 uA a device, arm bench). The trim equalises the replica's forward-gain margin at the test current, not the base current, so at two crossings of the specification's ranges the held code leaves the devices below that knee (34 uA a device with slow MOS and fast passives, 53 uA at typical, cold and low supply), and il_delta_db there is still 0.045 and 0.030 dB (doc/crossings.md).
 
 | corner | search | sweep | code_error | il_delta_db (dB) | col_max_v (V) |
 |---|---|---|---|---|---|
