@@ -39,31 +39,39 @@ The core (portis_core, both arms and both arrays) is drawn in Magic by `make lay
 
 ## Results
 
-Figures of the sign-off run of `.ci/run` (`signoff run signoff/portis.toml`) at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). Every figure comes from the schematic: transistors of the kit, estimated wire loads, and the lines as ideal lumped elements. Nothing is drawn or extracted yet, and the real-number model is not built. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature.
+Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/portis.toml` and `signoff run signoff/portis_core.toml`), at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). In the source column, "extracted" means that the core (both arms and both arrays) is simulated from its drawn layout, extracted by Magic with capacitance (with selft=0 put back on its npn13G2 devices) and with the 7.2 pH loop estimate of each arm in series, while the steering stage, the replica, the comparator and the ideal lumped lines are simulated from their SPICE netlists. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature. The real-number model is not built.
 
-| row (specification limit) | typ | slow | fast | source | run |
+| row (limit) | typ | slow | fast | source | run |
 |---|---|---|---|---|---|
-| insertion loss at 50 GHz, worse state (at most 3.0 dB) | 1.50 dB | 1.65 dB | 1.41 dB | schematic | sparam |
-| isolation at 50 GHz, worse state (at least 12 dB) | 23.5 dB | 21.7 dB | 25.3 dB | schematic | sparam |
-| antenna return loss, 42 to 58 GHz (at least 8 dB) | 11.1 dB | 11.3 dB | 10.8 dB | schematic | sparam |
-| insertion loss, stretch (at most 2.2 dB, typ) | 1.50 dB | | | schematic | sparam |
-| isolation, stretch (at least 15 dB, typ) | 23.5 dB | | | schematic | sparam |
-| routing margin through the control pins (at least 9 dB, typ) | 22.0 dB | | | schematic | sparam |
-| routing margin, whole circuit after trim (at least 9 dB) | 19.9 dB | 19.5 dB | 21.0 dB | schematic | system |
-| settling after a sel edge (no limit) | 2.29 ns | 1.58 ns | 1.88 ns | schematic | system |
-| bias power at full scale (at most 2 mW, typ) | 0.729 mW | | | schematic | power |
-| trim code against the exhaustive sweep (at most 1 code) | 0 | 0 | 0 | schematic | trim |
-| trimmed code at sort (1.2 V, 27 C) | 3 | 12 | 2 | schematic | trim |
-| insertion loss at the held code less full scale (at most 0.3 dB) | 0.027 dB | 0.003 dB | 0.037 dB | schematic | trim |
-| arm base current, full scale (reported) | 607 uA | 305 uA | 1055 uA | schematic | trim |
-| arm base current, trimmed (reported) | 282 uA | 284 uA | 380 uA | schematic | trim |
-| trim yield, 40 mismatch samples (at least 0.95, slow) | | 1.00 | | schematic | trim_mc |
-| base current spread over mismatch, full scale (sigma/mean, reported) | | 0.73% | | schematic | trim_mc |
-| base current spread over mismatch, trimmed (sigma/mean, reported) | | 3.3% | | schematic | trim_mc |
+| insertion loss at 50 GHz, worse state (at most 3.0 dB) | 1.66 dB | 1.81 dB | 1.56 dB | extracted | sparam |
+| isolation at 50 GHz, worse state (at least 12 dB) | 20.2 dB | 19.7 dB | 19.9 dB | extracted | sparam |
+| antenna return loss, 42 to 58 GHz (at least 8 dB) | 9.93 dB | 9.58 dB | 10.27 dB | extracted | sparam |
+| insertion loss, stretch (at most 2.2 dB, typ) | 1.66 dB | | | extracted | sparam |
+| isolation, stretch (at least 15 dB, typ) | 20.2 dB | | | extracted | sparam |
+| routing margin through the control pins (at least 9 dB, typ) | 18.5 dB | | | extracted | sparam |
+| routing margin with every code pin low (own row, at least 9 dB) | 18.5 dB | 17.9 dB | 18.4 dB | extracted | sparam |
+| idle arm at its throw (own row, at most 64 fF) | 87.0 fF | 91.3 fF | 83.1 fF | extracted | sparam, unmet (signoff/pending) |
+| routing margin, whole circuit after trim (at least 9 dB) | 16.2 dB | 15.9 dB | 16.7 dB | extracted | system |
+| code on the pins in the tone windows against the search | 3, 3, 3 (3) | 12, 12, 12 (12) | 2, 2, 2 (2) | extracted | system |
+| settling after a sel edge (no limit) | 2.37 ns | 1.63 ns | 1.96 ns | extracted | system |
+| bias power at full scale (at most 2 mW, typ) | 0.729 mW | | | extracted | power |
+| trim code against the exhaustive sweep (at most 1 code) | 0 | 0 | 0 | extracted | trim |
+| trimmed code at sort (1.2 V, 27 C) | 3 | 12 | 2 | extracted | trim |
+| insertion loss at the held code less full scale (at most 0.3 dB) | 0.028 dB | 0.003 dB | 0.038 dB | extracted | trim |
+| arm base current, full scale (reported) | 607 uA | 305 uA | 1055 uA | extracted | trim |
+| arm base current, trimmed (reported) | 282 uA | 284 uA | 380 uA | extracted | trim |
+| trim yield, 40 mismatch samples (at least 0.95, slow) | | 1.00 | | extracted | trim_mc |
+| code error of every mismatch sample (own row, at most 1) | | 0 in all 40 | | extracted | trim_mc |
+| loss at the held code less full scale, every sample (own row, at most 0.3 dB) | | 0.0045 dB at most | | extracted | trim_mc |
+| base current spread over mismatch, full scale (sigma/mean, reported) | | 0.67% | | extracted | trim_mc |
+| base current spread over mismatch, trimmed (sigma/mean, reported) | | 2.4% | | extracted | trim_mc |
+| biased arm resistance at 50 GHz (own row, at most 7 ohm) | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron (portis_core) |
+| core DRC (kit deck) and LVS | 0 errors, match | | | layout | portis_core |
+| core area | 142.4 by 63.7 um, 9065 um2 | | | layout | portis_core |
 | model insertion loss against the transistors (at most 0.3 dB) | not built | | | | model |
 | logic bench, reset test and flow rows | not built | | | | sar_bench, sar_reset, sar_flow |
 
-The sort trim equalises the forward-gain margin of the arm devices at the replica's test current, not the base current: it holds the lowest code at which the replica, sinking 2.8 mA at its collector, saturates. The held base current therefore still follows the devices' gain. Over the three corners it spans 282 to 380 uA (1.35 to 1, against 305 to 1056 uA at full scale), and over the crossings of the specification's ranges it spans 102 uA (slow MOS, fast passives and HBT) to 875 uA (fast MOS, slow passives and HBT), 8.6 to 1 (trim bench on the extracted core, doc/crossings.md). Two crossings leave the devices below the knee of Ron against base current, where insertion loss still moves by less than 0.05 dB from full scale.
+The trimmed codes of the 40 mismatch samples at slow are 11 (17 samples), 12 (17), 13 (5) and 14 (1), with no nosat. The planted faults are caught: an uncorrected line end (tests/faults/line_end_uncorrected.patch) fails return loss, and a missing emitter via in the core (tests/faults/missing_emitter_via.patch) fails LVS.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -105,4 +113,4 @@ The project needs ngspice 45 with d_cosim, Verilator, Magic, KLayout, Python 3, 
 
 ## CI time
 
-A whole run of .ci/run on a clean clone took 1206 s (20 minutes) on 8 cores, most of it the 40 mismatch samples of trim_mc and the system bench at three corners.
+A whole run of .ci/run on a clean clone took 1975 s (33 minutes) on 8 cores, over the 30 minutes aimed at. Most of it is the 40 mismatch samples of trim_mc, each of which runs a 3.5 us search transient of the whole circuit at the 2 MHz sort clock (doc/trim.md), and the system bench at three corners.

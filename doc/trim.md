@@ -55,16 +55,16 @@ Typ and slow are from `signoff sim signoff/portis.toml trim --corner typ,slow,fa
 
 ## Mismatch
 
-trim_mc runs the same search, replica sweep and arm measurements on each mismatch sample at slow, so code_error and il_delta_db are judged on every sample. The trimmed codes over the sign-off's own draw at slow, from `signoff sim signoff/portis.toml trim_mc --corner slow --samples 40 --schematic` on the schematic, are given below. That run was stopped after 26 of its 40 samples (samples 1 to 26).
+trim_mc runs the same search, replica sweep and arm measurements on each mismatch sample at slow, so code_error and il_delta_db are judged on every sample (rows trim_mc_code and trim_mc_il_delta of signoff/portis.toml). The trimmed codes over the sign-off's 40 samples at slow, from the `signoff run signoff/portis.toml` of `.ci/run` with the core extracted, are given below.
 
 | trimmed code | samples |
 |---|---|
-| 11 | 8 |
-| 12 | 15 |
-| 13 | 2 |
+| 11 | 17 |
+| 12 | 17 |
+| 13 | 5 |
 | 14 | 1 |
 
-No sample asserted nosat, every sample matched the sweep (code_error 0), and il_delta_db was at most 0.0045 dB.
+No sample asserted nosat, every sample matched its sweep (code_error 0), and il_delta_db was at most 0.0045 dB.
 
 ## Failures
 
