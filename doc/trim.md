@@ -84,7 +84,7 @@ The 10 MHz rows come from `signoff sim signoff/portis.toml trim_mc --corner slow
 
 ### Timestep stop in the search
 
-A search that stops with 'timestep too small' voids its sample. No such stop was met on any draw simulated for this note: the 60 samples at typ and 18 at slow with the 10 MHz clock listed above, and with the 2 MHz clock the 26 sign-off samples and 8 held-out samples at slow. The cause is therefore not known, and neither the bench nor the design carries a change for it. The runs with the 10 MHz clock were simulated with a line-end capacitor of 24 fF at each throw (coff of 40 fF in spice/portis_lines.sp), which does not change the replica but does change the arms.
+A search that stops with 'timestep too small' voids its sample. No such stop was met on any draw simulated for this note: the 60 samples at typ and 18 at slow with the 10 MHz clock listed above, and with the 2 MHz clock the 26 sign-off samples and 8 held-out samples at slow. The cause is therefore not known, and neither the bench nor the design carries a change for it. A stop of the same kind did occur on the extracted core at the slow, hot, low-supply crossing, in the operating point with the code held at 85 C, because the extraction had lost the arm devices' selft=0. That one is fixed (doc/failures.md), but it cannot explain stops on the schematic, which always carried selft=0. The runs with the 10 MHz clock were simulated with a line-end capacitor of 24 fF at each throw (coff of 40 fF in spice/portis_lines.sp), which does not change the replica but does change the arms.
 
 ### Trim bench at fast over its time limit
 
