@@ -38,8 +38,22 @@ Trim with the code held, from `make -j5 crossings CROSSINGS_BENCHES=trim CROSSIN
 
 | crossing | search (sweep) | il_delta_db | ib_fs_ua | ib_trim_ua |
 |---|---|---|---|---|
-TRIM_ROWS
+| typical, cold, low supply | 3 (3) | 0.030 | 331 | 158 |
+| fast, hot, low supply | 2 (2) | 0.054 | 508 | 184 |
+| slow, hot, low supply | 12 (12) | 0.005 | 417 | 385 |
+| slow MOS, fast passives | 2 (2) | 0.045 | 323 | 102 |
+| fast MOS, slow passives | 11 (11) | 0.003 | 942 | 875 |
 
-TRIM_MC_TEXT
+These trim runs, and the sparam, power and system runs above, were made before selft=0 was put back on the extracted devices (doc/failures.md). At the slow, hot, low-supply crossing the trim bench then failed in its operating point at 85 C, and its row is from a rerun with selft=0 (`make crossings-slow_hot_low CROSSINGS_BENCHES=trim CROSSINGS_DIR=build/crossings_trim2`). The other runs converged, with the kit's self-heating left on in the arm devices.
+
+Trim under mismatch, two samples at each crossing, from `make -j5 crossings CROSSINGS_BENCHES=trim_mc CROSSINGS_SAMPLES=2 CROSSINGS_DIR=build/crossings_mc` (extracted core with selft=0). Two samples are far fewer than the sign-off's 40, so this shows only that the search and the held code work on mismatch draws there.
+
+| crossing | trimmed codes | code_error | il_delta_db | ib_trim_ua | nosat |
+|---|---|---|---|---|---|
+| typical, cold, low supply | 3, 3 | 0, 0 | 0.030 | 155 to 157 | 0 |
+| fast, hot, low supply | 2, 2 | 0, 0 | 0.054 to 0.055 | 181 to 184 | 0 |
+| slow, hot, low supply | 11, 12 | 0, 0 | 0.005 to 0.007 | 370 to 382 | 0 |
+| slow MOS, fast passives | 2, 2 | 0, 0 | 0.046 | 101 to 102 | 0 |
+| fast MOS, slow passives | 10, 11 | 0, 0 | 0.003 to 0.004 | 846 to 869 | 0 |
 
 Every row that these benches read is met at every crossing. The held code at slow MOS with fast passives gives 34 uA a device, and at typical, cold and low supply 53 uA, both below the knee of Ron against base current (about 60 uA), and the loss still moves by at most 0.05 dB from full scale. The idle arm exceeds the 64 fF of the line's pi section at every crossing, as at the corners (doc/rf.md).
