@@ -85,7 +85,7 @@ Run every test and the sign-off, as CI does:
 
     make test
 
-`make test` builds the SAR's Verilator library and the core's layout from source, runs the tests of the project's own measurement code and the SAR in ngspice, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and ends with a line that counts the tests. CI (.ci/run) installs what it needs and calls it.
+`make test` builds the SAR's Verilator library and the core's layout and extracted netlist from source, runs the tests of the project's own measurement code and the SAR in ngspice, runs `signoff run` on each configuration in signoff/, prints signoff/pending, and ends with a line that counts the tests. CI (.ci/run) installs what it needs and calls it.
 
 Targets outside CI, whose results are recorded in doc/:
 
