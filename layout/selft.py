@@ -4,7 +4,6 @@ Magic's netlist carries only drawn sizes, so the instance parameter selft=0 of t
 lost, and the idle devices' self-heating node returns NaN at zero bias (the operating point at
 85 C with the code held then fails). This writes the netlist that the RF and trim rows simulate."""
 
-import re
 import sys
 
 
