@@ -26,3 +26,34 @@ $(CROSSINGS_TARGETS): crossings-%: cosim extract
 .PHONY: block-sweep
 block-sweep:
 	bash benches/block_sweep.sh
+
+# power handling of the through path, outside CI (doc/power_handling.md)
+.PHONY: power-sweep
+power-sweep: cosim extract
+	bash benches/power_sweep.sh
+
+# datasheet plots from the last `make signoff` and from doc/power_sweep.csv, outside CI;
+# matplotlib comes from PyPI into a venv under build/
+PLOT_VENV := build/venv
+.PHONY: plots
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install --quiet matplotlib==3.11.2
+
+plots: $(PLOT_VENV)/bin/python
+	$(PLOT_VENV)/bin/python benches/plots.py
+
+# trim search over held-out mismatch draws, beyond the sign-off's 40 at slow, outside CI (doc/trim.md)
+HELDOUT_SAMPLES ?= 40
+HELDOUT_JOBS ?= 2
+HELDOUT_DIR := build/heldout
+.PHONY: trim-heldout trim-heldout-typ trim-heldout-slow
+trim-heldout: trim-heldout-typ trim-heldout-slow
+
+trim-heldout-typ: HELDOUT_SEED = 21
+trim-heldout-slow: HELDOUT_SEED = 22
+trim-heldout-typ trim-heldout-slow: trim-heldout-%: cosim extract
+	mkdir -p $(HELDOUT_DIR)
+	signoff sim $(CONFIG) trim_mc --corner $* --samples $(HELDOUT_SAMPLES) --seed $(HELDOUT_SEED) -j $(HELDOUT_JOBS) \
+		--out $(HELDOUT_DIR)/$* > $(HELDOUT_DIR)/$*.txt 2>&1; \
+		status=$$?; tail -n 5 $(HELDOUT_DIR)/$*.txt; exit $$status

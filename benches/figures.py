@@ -107,8 +107,10 @@ def printed(text, name):
 
 
 def power_figures(text):
-    """Worse state of supply power."""
-    return {"bias_mw": max(printed(text, f"bias_sel{state}_mw") for state in STATES)}
+    """Worse state of supply power, at full scale (also at half the step) and at code 3."""
+    return {"bias_mw": max(printed(text, f"bias_sel{state}_mw") for state in STATES),
+            "bias_half_step_mw": max(printed(text, f"bias_half_sel{state}_mw") for state in STATES),
+            "bias_code3_mw": max(printed(text, f"bias_code3_sel{state}_mw") for state in STATES)}
 
 
 def settle_time(time, sel, biased, idle, threshold, low=0.3, share=0.9):
@@ -168,6 +170,97 @@ def system_figures(table, windows, threshold):
                  for start, stop, selected, idle in windows)
     settle = settle_time(time, table["v(sel)"], table["v(xdut.ftx)"], table["v(xdut.frx)"], threshold)
     return {"route_margin_db": margin, "settle_ns": settle * 1e9}
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    """A SPICE value with its scale suffix (7.2p, 1.5meg, 64f)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not found:
+        raise FigureError(f"{word!r} is no SPICE number")
+    return float(found.group(1)) * SPICE_SCALE.get(found.group(2), 1.0)
+
+
+def series_fit(frequencies, impedances, frequency=FREQUENCY):
+    """Series R, L and C of an impedance known at several frequencies: L and 1/C by least squares
+    on the reactance, R as the resistance at the given frequency."""
+    if len(frequencies) != len(impedances) or len(frequencies) < 2:
+        raise FigureError("a series fit needs the impedance at two frequencies or more")
+    rows = [(2 * math.pi * f, z.imag) for f, z in zip(frequencies, impedances)]
+    # reactance = w L - (1/C) / w, linear in L and 1/C
+    saa = sum(w * w for w, _ in rows)
+    sab = sum(-1.0 for _ in rows)
+    sbb = sum(1 / (w * w) for w, _ in rows)
+    sax = sum(w * x for w, x in rows)
+    sbx = sum(-x / w for w, x in rows)
+    determinant = saa * sbb - sab * sab
+    if abs(determinant) < 1e-30 * saa * sbb:
+        raise FigureError("the fit frequencies are not distinct")
+    inductance = (sax * sbb - sab * sbx) / determinant
+    elastance = (saa * sbx - sab * sax) / determinant
+    largest = max(abs(x) for _, x in rows)
+    if elastance <= 1e-9 * largest * max(w for w, _ in rows):
+        raise FigureError(f"the reactance fits no series capacitor (1/C = {elastance:g})")
+    resistance = at(list(frequencies), [z.real for z in impedances], frequency)
+    return resistance, inductance, 1 / elastance
+
+
+def crossing(time, values, level, start, stop, rising):
+    """First time after index start, before stop, at which values cross level, interpolated."""
+    for index in range(max(start, 1), stop):
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
+    raise FigureError(f"no crossing of {level:g} after {time[start]:g} s")
+
+
+def feed_constants(time, sel, rising_feed, falling_feed, threshold):
+    """Delay and time constant of the feed that turns on and of the feed that turns off after each sel
+    edge, as exponentials: from the sel crossing, the feed covers 10% of its swing after
+    delay + tau ln(1/0.9), and 63.2% after delay + tau. Returns one dict per edge, with the sense of the edge."""
+    edges = [index for index in range(1, len(time)) if (sel[index - 1] - threshold) * (sel[index] - threshold) < 0]
+    if not edges:
+        raise FigureError("sel never crosses its threshold")
+    bounds = edges + [len(time)]
+    found = []
+    for start, stop in zip(bounds, bounds[1:]):
+        rising = sel[start] > threshold
+        cross = crossing(time, sel, threshold, start, stop, rising)
+        # sel high biases the tx arm, whose feed is the first of the pair
+        on, off = (rising_feed, falling_feed) if rising else (falling_feed, rising_feed)
+        edge = {"sel_rising": rising}
+        for name, feed, up in (("on", on, True), ("off", off, False)):
+            first, last = feed[start - 1], feed[stop - 1]
+            if (last > first) != up or abs(last - first) < 1e-3:
+                raise FigureError(f"the {name} feed does not move after the edge at {cross:g} s")
+            ten = crossing(time, feed, first + 0.1 * (last - first), start, stop, up)
+            sixty = crossing(time, feed, first + (1 - math.exp(-1)) * (last - first), start, stop, up)
+            tau = (sixty - ten) / (1 - math.log(1 / 0.9))
+            edge[f"delay_{name}"] = ten - cross - tau * math.log(1 / 0.9)
+            edge[f"tau_{name}"] = tau
+            edge[f"level_{name}"] = last if up else first
+        found.append(edge)
+    return found
+
+
+def resample(time, values, step):
+    """Values on a uniform grid of the given step from the first to the last time, by linear interpolation."""
+    if len(time) != len(values) or len(time) < 2:
+        raise FigureError("resampling needs two points or more")
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise FigureError("the time points do not rise")
+    grid, picked, index = [], [], 1
+    count = int((time[-1] - time[0]) / step + 1e-9) + 1
+    for point in range(count):
+        moment = time[0] + point * step
+        while index < len(time) - 1 and time[index] < moment:
+            index += 1
+        share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+        grid.append(moment)
+        picked.append(values[index - 1] + share * (values[index] - values[index - 1]))
+    return grid, picked
 
 
 def main(argv):

@@ -4,7 +4,6 @@ the arms at the corner with the code held. The trim benches do both in one ngspi
 mismatch draw serves both."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import FigureError, STATES, printed, read_table, system_figures  # noqa: E402
 from netlist import device_paths  # noqa: E402
+from simulation import simulate  # noqa: E402
 
 SORT_VDD = 1.2
 SORT_TEMP = 27
@@ -194,23 +194,10 @@ def deck(root, control, rf, sel_source, vdd):
     return "PORTIS trim search and arms at the corner\n" + circuit + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-def simulate(folder, text, name="bench"):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1500)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise FigureError(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
-    stopped = [line for line in log.splitlines() if re.search(r"Timestep too small|simulation\(s\) aborted|^Error", line)]
-    if stopped:
-        raise FigureError(f"ngspice stopped: {stopped[0].strip()[:160]}; see {folder}/{name}.log")
-    return log
-
-
 def trim(folder, root, vdd, temp):
     control = ["set num_threads=1"] + sort_search()
     control += corner_sparam(None, "trim", vdd, temp) + corner_sparam(15, "full", vdd, temp)
-    text = simulate(folder, deck(root, control, SPARAM_PORTS, "{sel*vdd}", vdd))
+    text = simulate(folder, "bench", deck(root, control, SPARAM_PORTS, "{sel*vdd}", vdd))
     code, nosat = sar_result(text, SORT_VDD)
     il_trim, ib_trim, seen = arm_figures(text, "trim")
     il_full, ib_full, _ = arm_figures(text, "full")
@@ -268,33 +255,42 @@ def system(folder, root, vdd, temp):
 
     # search at the sort condition, with the tone off
     control = ["set num_threads=1"] + sort_search(sweep=False)
-    text = simulate(folder, deck(root, control, silent, f"pwl(0 0 {sel})", vdd), "search")
+    text = simulate(folder, "search", deck(root, control, silent, f"pwl(0 0 {sel})", vdd))
     code, nosat = sar_result(text, SORT_VDD)
 
     # The tone transient is a second ngspice run with the code held on the pins, as after sort.
     # It stopped on 'timestep too small' in the saturated arm with gear, and with trap at the
-    # default gmin; trap with gmin at 1e-10 runs through.
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
-    control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
-                "option method=trap gmin=1e-10", f"tran {SAMPLE:.4g} {windows[-1][1] + 1e-9:.4g} 0 {SAMPLE:.4g}",
-                *(f"meas tran tone_code{bit}_w{index} find v(code{bit}) at={(start + stop) / 2:.6g}"
-                  for index, (start, stop) in enumerate(windows) for bit in range(4)),
-                "linearize v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)",
-                "wrdata system_wave.txt v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)"]
-    tone = simulate(folder, deck(root, control, rf, f"pwl(0 0 {sel})", vdd), "tone")
-    held = pin_codes(tone, len(windows), vdd)
-    measured = [(start + 0.5e-9, stop, *(("tx", "rx") if index % 2 == 0 else ("rx", "tx"))) for index, (start, stop) in enumerate(windows)]
-    figures = system_figures(read_table(folder / "system_wave.txt"), measured, vdd / 2)
+    # default gmin; trap with gmin at 1e-10 runs through. A saturated arm drifts in transient by
+    # more at finer steps, so the tone runs at two steps and the worse margin counts.
+    results = {}
+    for step in (SAMPLE, SAMPLE / 2):
+        label = f"{step * 1e12:g}ps".replace(".", "p")
+        control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
+        control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
+                    "option method=trap gmin=1e-10", f"tran {step:.4g} {windows[-1][1] + 1e-9:.4g} 0 {step:.4g}",
+                    *(f"meas tran tone_code{bit}_w{index} find v(code{bit}) at={(start + stop) / 2:.6g}"
+                      for index, (start, stop) in enumerate(windows) for bit in range(4)),
+                    "linearize v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)",
+                    f"wrdata system_wave_{label}.txt v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)"]
+        tone = simulate(folder, f"tone_{label}", deck(root, control, rf, f"pwl(0 0 {sel})", vdd))
+        held = pin_codes(tone, len(windows), vdd)
+        if any(pins != code for pins in held):
+            raise FigureError(f"the pins held code {held} in the tone windows at {label} where the search gave {code}")
+        measured = [(start + 0.5e-9, stop, *(("tx", "rx") if index % 2 == 0 else ("rx", "tx"))) for index, (start, stop) in enumerate(windows)]
+        results[label] = (held, system_figures(read_table(folder / f"system_wave_{label}.txt"), measured, vdd / 2))
     print(f"sar_code = {code}")
     print(f"sar_nosat = {int(nosat)}")
     print(f"col_max_v = {printed(text, 'col_max'):.6g}")
     print(f"vth_max_v = {printed(text, 'vth_max'):.6g}")
-    for index, pins in enumerate(held):
-        print(f"tone_code_{index} = {pins}")
-    if any(pins != code for pins in held):
-        raise FigureError(f"the pins held code {held} in the tone windows where the search gave {code}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for label, (held, figures) in results.items():
+        for index, pins in enumerate(held):
+            print(f"tone_code_{index}_{label} = {pins}")
+        for name, value in figures.items():
+            base, unit = name.rsplit("_", 1)
+            print(f"{base}_{label}_{unit} = {value:.6g}")
+    for name in ("route_margin_db", "settle_ns"):
+        worse = min if name == "route_margin_db" else max
+        print(f"{name} = {worse(figures[name] for _, figures in results.values()):.6g}")
 
 
 def main(argv):

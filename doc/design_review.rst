@@ -67,16 +67,19 @@ Review of the plan
      - A base feed ten times too long trips no row, since Ron is ohmic.
      - medium
      - The model fault is arm devices at Nx=1.
-     - that fault, with the model
-     - open, comes with the model
+     - the [[fault]] tests/faults/arm_nx1.patch on the isolation row; doc/model.md
+     - closed; with Nx=1 drawn and extracted, isolation is 9.94 dB at typ and the model's insertion
+       loss moves from 1.67 to 2.35 dB (doc/model.md)
    * - R7
      - Power handling from breakdown alone is optimistic, because the off arm's collector clamps
        through the base-collector junction.
      - medium
      - A transistor transient of the through throw at 0 C and 85 C gives clamp, compression and
        breakdown margin for the model and the datasheet.
-     - that transient
-     - open, comes with the model and the datasheet
+     - make power-sweep (doc/power_handling.md); the model's clamp run
+     - closed; the idle collector clamps at -1.23 to -1.40 V near breakdown, compression lies 4.1
+       to 5.8 dB above the BVceo-limited power, and the model's breakdown-limited power comes from
+       a clamp run at the same level (doc/model.md)
    * - R8
      - A 50 GHz tone through the whole system transient needs 1 ps steps for over 100 ns.
      - medium
@@ -176,15 +179,18 @@ Review of the first circuit
        BVceo about 4 dB below P1dB.
      - medium
      - The datasheet rates power by the lower of P1dB and the breakdown limit.
-     - power transient at 0 C and 85 C
-     - open, comes with the model and the datasheet
+     - power transient at 0 C and 85 C (make power-sweep)
+     - closed; rated at 14.8 dBm, set by BVceo at fast, below P1dB of 19.2 dBm (doc/datasheet.md,
+       doc/power_handling.md)
    * - R18
      - A saturated npn13G2 fed through 1 kohm drifts off its operating point in transient, more
        at finer steps, and transient isolation moves with it.
      - medium
      - Every transient figure of a saturated arm states its step and is checked at half the step.
-     - system bench at two steps
-     - open, comes with the power transient
+     - system bench at two steps; doc/failures.md
+     - closed; the system bench's margin at 1 ps and 0.5 ps (16.23 and 16.12 dB at typ, the worse
+       counts), the power bench, model bench and power sweep at two steps; the drift comes from the
+       card's quasi-saturation charge in transient (doc/power_handling.md)
    * - R19
      - A row of three devices with rf entering at its centre makes about 40 pH of loop, which
        fails isolation and return loss at slow.
@@ -215,7 +221,9 @@ Review of the first circuit
      - high
      - The idle arm is held at 64 fF or less at slow, with substrate networks, loop and wiring.
      - own rows idle_arm_tx and idle_arm_rx (sparam idle_arm figures, 64 fF at most)
-     - open; 91.3 fF at slow after three recorded layout attempts, rows idle_arm_tx and idle_arm_rx in signoff/pending
+     - open, out of reach; 91.3 fF at slow after three recorded layout attempts, and the blocks and
+       devices alone extract to 79 fF (doc/layout.md); rows idle_arm_tx and idle_arm_rx carry
+       out_of_reach in signoff/portis.toml and stay in signoff/pending
    * - R23
      - With code 0 read as full scale, a code lost between the search and the tone run no longer
        shows in any RF figure.
@@ -223,13 +231,17 @@ Review of the first circuit
      - The system bench prints the code on the pins during the tone windows and exits non-zero
        where it differs from the search result.
      - system
-     - closed; system prints tone_code_0 to tone_code_2
+     - closed; system prints the code on the pins in each tone window at both of its steps
+       (tone_code_0_1ps to tone_code_2_0p5ps)
    * - R24
      - About 1 in 20 trim searches on held-out draws at typ stopped with 'timestep too small'.
      - high
      - Find the cause and fix it without weakening the design.
      - held-out samples at typ and slow, once (doc/trim.md)
-     - open; no stop in 60 held-out samples at typ (10 MHz clock, former line ends) nor in 18 held-out draws at slow (26 runs over both clocks) and the 26 sign-off samples that ran, so the cause is not found and no change is made (doc/trim.md)
+     - not reproduced; no stop in 80 held-out draws of the current design (40 at typ and 40 at
+       slow, make trim-heldout) and the sign-off's 40 at slow, every search equal to its sweep;
+       the earlier stops (10 MHz clock, former line ends) were not explained and no change is made
+       (doc/trim.md)
    * - R25
      - The comparator decided 50 ns after a code step, while the replica needs about 100 ns to
        settle, so half the searches at slow ended one code high.

@@ -118,7 +118,9 @@ foreach y $rows {
     rect m2 [expr {$xc + $guard - 1.6}] [expr {$y - 2.785}] [expr {$xd - 0.925}] [expr {$y - 1.23}]
     via via1 [expr {$xc + $guard - 1.4}] [expr {$y - 2.6}] [expr {$xc + $guard - 0.4}] [expr {$y - 1.4}]
 
-    # base through its feed resistor to the spine
+    # base through its feed resistor to the spine, from the far end of the device's base rail
+    # the rail is drawn again over the device's own, so the far-end contact lands for any Nx
+    rect m1 [expr {$xd - 0.975}] [expr {$y - 3.26}] [expr {$xd + 17.625}] [expr {$y - 3.02}]
     rect m1 [expr {$xd + 17.3}] [expr {$y - 3.26}] [expr {$xd + 18.0}] [expr {$y - 3.02}]
     rect m1 [expr {$xd + 17.7}] [expr {$y - 7.2}] [expr {$xd + 18.0}] [expr {$y - 3.02}]
     via via1 [expr {$xd + 17.7}] [expr {$y - 7.2}] [expr {$xd + 17.95}] [expr {$y - 6.8}]
@@ -126,7 +128,9 @@ foreach y $rows {
     rect m2 [expr {$xd + 11.67}] [expr {$y - 9.5}] [expr {$xd + 12.07}] [expr {$y - 6.6}]
     rect m2 [expr {$xd + 11.67}] [expr {$y - 9.5}] [expr {$spine + 0.3}] [expr {$y - 9.1}]
 
-    # collector bleed: one end down to the collector, the other and its ring to the block's ring
+    # collector bleed: one end down to the far end of the collector rail, drawn again like the base rail,
+    # the other end and its ring to the block's ring
+    rect m1 [expr {$xd - 0.925}] [expr {$y - 0.98}] [expr {$xd + 17.575}] [expr {$y - 0.54}]
     rect m2 [expr {$xd + 15.095}] [expr {$y - 0.98}] [expr {$xd + 15.465}] [expr {$y + 4.68}]
     via via1 [expr {$xd + 15.18}] [expr {$y - 0.91}] [expr {$xd + 15.38}] [expr {$y - 0.61}] 0
     rect m1 [expr {$xc + $guard - 1.6}] [expr {$y + 4.3}] [expr {$xd + 4.72}] [expr {$y + 4.7}]

@@ -105,16 +105,25 @@ class SparamFigures(unittest.TestCase):
 class PowerFigures(unittest.TestCase):
     def test_worse_state_in_both_orders(self):
         for first, second in ((0.7, 0.9), (0.9, 0.7)):
-            text = f"bias_sel0_mw = {first}\nbias_sel1_mw = {second}\n"
-            self.assertEqual(figures.power_figures(text)["bias_mw"], 0.9)
+            text = (f"bias_sel0_mw = {first}\nbias_sel1_mw = {second}\n"
+                    f"bias_half_sel0_mw = {second}\nbias_half_sel1_mw = {first}\n"
+                    f"bias_code3_sel0_mw = {second / 2}\nbias_code3_sel1_mw = {first / 2}\n")
+            found = figures.power_figures(text)
+            self.assertEqual(found["bias_mw"], 0.9)
+            self.assertEqual(found["bias_half_step_mw"], 0.9)
+            self.assertEqual(found["bias_code3_mw"], 0.45)
 
     def test_missing_state_fails(self):
         with self.assertRaises(figures.FigureError):
-            figures.power_figures("bias_sel0_mw = 0.7\n")
+            figures.power_figures("bias_sel0_mw = 0.7\nbias_code3_sel0_mw = 0.3\nbias_code3_sel1_mw = 0.3\n")
+        with self.assertRaises(figures.FigureError):
+            figures.power_figures("bias_sel0_mw = 0.7\nbias_sel1_mw = 0.7\nbias_half_sel0_mw = 0.7\n"
+                                  "bias_half_sel1_mw = 0.7\nbias_code3_sel1_mw = 0.3\n")
 
     def test_garbled_value_fails(self):
         with self.assertRaises(figures.FigureError):
-            figures.power_figures("bias_sel0_mw = 0.7\nbias_sel1_mw = nan\n")
+            figures.power_figures("bias_sel0_mw = 0.7\nbias_sel1_mw = nan\nbias_half_sel0_mw = 0.7\nbias_half_sel1_mw = 0.7\n"
+                                  "bias_code3_sel0_mw = 0.3\nbias_code3_sel1_mw = 0.3\n")
 
 
 class SettleTime(unittest.TestCase):

@@ -4,6 +4,7 @@ xq1 c1 b1 vss vss npn13G2 Nx=10 selft=0
 xq2 c2 b2 vss vss npn13G2 Nx=10
 + selft=0
 xrb1 feed b1 vss rppd w=1u l=3.7u
+xcb1 rf c1 vss cap_rfcmim w=10u l=10u
 * xq9 c9 b9 vss vss npn13G2 Nx=10
 .ends arm
 

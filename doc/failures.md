@@ -69,3 +69,15 @@ The trim benches summed the arm base currents through device probes named by the
 ## Extracted core lost selft=0
 
 The arm devices carry selft=0 in spice/portis_arm.sp, because the self-heating node of the kit's npn13G2 returns NaN at zero bias. The extracted netlist carries only what is drawn, so its six npn13G2 came back with the kit's default of selft=1. At the slow, hot, low-supply crossing the trim bench's operating point with the code held (85 C) then failed with 'timestep too small' in an idle arm device, and every node read NaN. The netlist that the sign-off simulates is now the extraction with selft=0 put back on each npn13G2 (layout/selft.py, `make extract`, the extracted key of the core in signoff/portis.toml), and the same operating point converges.
+
+## Model clamp run stopped at its first time point
+
+The model bench's clamp run (a 50 GHz tone into the idle arm of the steering stage and core) ran its transient with a print step equal to its 0.5 ps step limit. With the planted fault of Nx=1 arm devices (tests/faults/arm_nx1.patch), each biased device carries about 160 uA of base current, and the run stopped with 'timestep too small; initial timepoint' in a biased device at every integration method and gmin tried, with the tone at zero as well. The same deck with a print step of 10 ps and the same 0.5 ps step limit ran through, since ngspice sizes its first step from the print step. The clamp run now prints at 10 ps with the step limit unchanged, and the bench resamples the waveform onto a 0.5 ps grid itself (figures.resample, tests/test_model_readers.py). The nominal core gives the same clamp voltage either way (1.0119 V at typ). With Nx=1 devices the run at 0.5 ps now goes through, while the check at 0.25 ps still stops at the first time point, so the fault's model figures in doc/model.md come from a run without the half-step clamp. The planted fault is judged on isolation, which the S-parameters give without a transient.
+
+## Model bench fit of the feed time constants
+
+The rise of each arm's feed after a sel edge is not one exponential. The model's settling at full scale, built from the delay and time constant fitted between 10% and 63% of the swing, is 14 to 19% longer than the transistors' 90% settling (doc/model.md). No limit applies to settling, and the datasheet gives the transistors' figure. The fit is left as it is.
+
+## Saturated arm drifts in transient
+
+In ngspice's transient a saturated npn13G2 fed through 1 kohm leaves its DC operating point with no signal, and by more at finer steps. At the slow corner one arm device biased from 1.0 V through 1 kohm sits at 0.909 V on its base at DC, settles at 0.873 V at 0.5 ps and 0.858 V at 0.25 ps, and stops with 'timestep too small' at 0.1 ps. With the quasi-saturation parameter gamm of the kit's card set to zero in a copy of the card, the transient holds the DC point at every step, so the drift comes from the transient treatment of the card's epitaxial charge, and no step gives the physical value (doc/power_handling.md). Transient isolation moves with the biased arm's resistance. The RF rows are therefore judged on .sp, which has no step, and every transient figure of a saturated arm is given at its step and at half of it: the system bench's routing margin at 1 ps and 0.5 ps (the worse counts), the model bench's feed and clamp runs, the power bench, and the power sweep.

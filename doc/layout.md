@@ -52,6 +52,13 @@ The base feeds meet on a Metal2 spine 53 um from the edge, which is the feed top
 Each bleed reaches the far end of the collector bar through a Metal2 strap and a Via1, and its
 other end runs to its own guard ring and on to the block's ring on Metal1.
 
+The base contact and the bleed's collector contact sit at the far end of the device, so the
+script draws the PCell's base rail and collector bar again in Metal1 over their Nx = 10 length.
+At Nx = 10 these shapes lie exactly on the PCell's own, and the extraction is unchanged (the
+extracted netlist was compared line by line with the one before). A device with fewer fingers
+then still reaches both contacts, which the planted fault of Nx = 1 relies on to be drawn,
+extracted and matched to its schematic like the real core.
+
 The block size is set in the first line of the script, and the landing of the finger, the
 Metal5 strip, the emitter joint and the bleed follow the block's guard ring. The floorplan
 stays as drawn for 10 um blocks. Note that the generator draws no block under 7 um, whatever

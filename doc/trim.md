@@ -84,7 +84,14 @@ The 10 MHz rows come from `signoff sim signoff/portis.toml trim_mc --corner slow
 
 ### Timestep stop in the search
 
-A search that stops with 'timestep too small' voids its sample. No such stop was met on any draw simulated for this note: the 60 samples at typ and 18 at slow with the 10 MHz clock listed above, and with the 2 MHz clock the 26 sign-off samples and 8 held-out samples at slow. The cause is therefore not known, and neither the bench nor the design carries a change for it. A stop of the same kind did occur on the extracted core at the slow, hot, low-supply crossing, in the operating point with the code held at 85 C, because the extraction had lost the arm devices' selft=0. That one is fixed (doc/failures.md), but it cannot explain stops on the schematic, which always carried selft=0. The runs with the 10 MHz clock were simulated with a line-end capacitor of 24 fF at each throw (coff of 40 fF in spice/portis_lines.sp), which does not change the replica but does change the arms.
+A search that stops with 'timestep too small' voids its sample. Such stops were seen on about 1 in 20 held-out draws at typ on the schematic, with the former 10 MHz clock and line-end capacitors of 24 fF at each throw. No stop has been met on the current design. `make trim-heldout` runs trim_mc on 40 held-out draws at typ (seed 21, samples 210001 to 210040) and 40 at slow (seed 22, samples 220001 to 220040) on the extracted core, beside the sign-off's 40 at slow. Every one of the 80 searches ran through, and each matched its exhaustive sweep (code_error 0).
+
+| corner | held-out samples | stopped | code_error | trimmed codes | il_delta_db (dB) |
+|---|---|---|---|---|---|
+| typ | 40 | 0 | 0 in all | 3 (40) | 0.0271 to 0.0295 |
+| slow | 40 | 0 | 0 in all | 10 (1), 11 (14), 12 (19), 13 (5), 15 (1) | 0 to 0.0058 |
+
+The sample at code 15 at slow is saturated at 15 (nosat 0). The cause of the earlier stops was not found. With a stop rate of 1 in 20, 40 clean draws at typ would still occur about once in eight, so the runs show the stop to be rare on the current design, not absent. Neither the bench nor the design carries a change for it. A stop of the same kind did occur on the extracted core at the slow, hot, low-supply crossing, in the operating point with the code held at 85 C, because the extraction had lost the arm devices' selft=0. That one is fixed (doc/failures.md), but it cannot explain stops on the schematic, which always carried selft=0.
 
 ### Trim bench at fast over its time limit
 
