@@ -33,13 +33,15 @@ Code 0 on the pins is read as full scale, so an unsorted die, or code pins that 
 
 The DC blocks carry the kit's RF model of the MIM capacitor (cap_rfcmim) in simulation and are drawn with the guard ring that makes the extraction name them so. At 50 GHz the plain cap_cmim card, an ideal capacitor, leaves out the plate and feed inductance and the substrate network, which together cost the return-loss row almost all of its margin (doc/rf.md). The feed bypass carries no 50 GHz current and stays on cap_cmim.
 
+The datasheet (doc/datasheet.md) gives the ports, operating conditions, results, trim procedure and power rating. A real-number model in SystemVerilog (model/portis_model.sv, doc/model.md) computes insertion loss, isolation, return loss, settling and the breakdown-limited power at every code and state from block runs at each corner.
+
 The core (portis_core, both arms and both arrays) is drawn in Magic by `make layout` and measures 142.4 by 63.7 um (9065 um2). Magic extracts capacitance only, so the arm loop inductance estimated from the drawing (layout/loop.py) stands in spice/portis.sp as lloop_tx and lloop_rx. The lines, the steering stage, the replica and the comparator are not drawn.
 
 ![core layout](doc/portis_core_layout.png)
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/portis.toml` and `signoff run signoff/portis_core.toml`), at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). In the source column, "extracted" means that the core (both arms and both arrays) is simulated from its drawn layout, extracted by Magic with capacitance (with selft=0 put back on its npn13G2 devices) and with the 7.2 pH loop estimate of each arm in series, while the steering stage, the replica, the comparator and the ideal lumped lines are simulated from their SPICE netlists. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature. The real-number model is not built.
+Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/portis.toml` and `signoff run signoff/portis_core.toml`), at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). In the source column, "extracted" means that the core (both arms and both arrays) is simulated from its drawn layout, extracted by Magic with capacitance (with selft=0 put back on its npn13G2 devices) and with the 7.2 pH loop estimate of each arm in series, while the steering stage, the replica, the comparator and the ideal lumped lines are simulated from their SPICE netlists. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature.
 
 | row (limit) | typ | slow | fast | source | run |
 |---|---|---|---|---|---|
@@ -51,10 +53,11 @@ Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run 
 | routing margin through the control pins (at least 9 dB, typ) | 18.5 dB | | | extracted | sparam |
 | routing margin with every code pin low (own row, at least 9 dB) | 18.5 dB | 17.9 dB | 18.4 dB | extracted | sparam |
 | idle arm at its throw (own row, at most 64 fF) | 87.0 fF | 91.3 fF | 83.1 fF | extracted | sparam, unmet (signoff/pending) |
-| routing margin, whole circuit after trim (at least 9 dB) | 16.2 dB | 15.9 dB | 16.7 dB | extracted | system |
-| code on the pins in the tone windows against the search | 3, 3, 3 (3) | 12, 12, 12 (12) | 2, 2, 2 (2) | extracted | system |
-| settling after a sel edge (no limit) | 2.37 ns | 1.63 ns | 1.96 ns | extracted | system |
+| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps steps (at least 9 dB) | 16.12 dB | 15.79 dB | 16.64 dB | extracted | system |
+| code on the pins in the tone windows at both steps against the search | 3 (3) | 12 (12) | 2 (2) | extracted | system |
+| settling after a sel edge at the trimmed code (no limit) | 2.37 ns | 1.63 ns | 1.96 ns | extracted | system |
 | bias power at full scale (at most 2 mW, typ) | 0.729 mW | | | extracted | power |
+| bias power at code 3, the typ trimmed code (reported) | 0.339 mW | | | extracted | power |
 | trim code against the exhaustive sweep (at most 1 code) | 0 | 0 | 0 | extracted | trim |
 | trimmed code at sort (1.2 V, 27 C) | 3 | 12 | 2 | extracted | trim |
 | insertion loss at the held code less full scale (at most 0.3 dB) | 0.028 dB | 0.003 dB | 0.038 dB | extracted | trim |
@@ -65,15 +68,21 @@ Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run 
 | loss at the held code less full scale, every sample (own row, at most 0.3 dB) | | 0.0045 dB at most | | extracted | trim_mc |
 | base current spread over mismatch, full scale (sigma/mean, reported) | | 0.67% | | extracted | trim_mc |
 | base current spread over mismatch, trimmed (sigma/mean, reported) | | 2.4% | | extracted | trim_mc |
+| input power rating, lower of P1dB and the BVceo of 1.4 V (reported) | | 15.2 dBm | 14.8 dBm | extracted | make power-sweep (doc/power_handling.md) |
 | biased arm resistance at 50 GHz (own row, at most 7 ohm) | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron (portis_core) |
 | core DRC (kit deck) and LVS | 0 errors, match | | | layout | portis_core |
 | core area | 142.4 by 63.7 um, 9065 um2 | | | layout | portis_core |
-| model insertion loss against the transistors (at most 0.3 dB) | not built | | | | model |
-| logic bench, reset test and flow rows | not built | | | | sar_bench, sar_reset, sar_flow |
+| model insertion loss against the transistors, worse state (at most 0.3 dB) | 0.0056 dB | 0.0062 dB | 0.0051 dB | model and extracted | model |
+| model breakdown-limited input power at 1.4 V (reported) | 15.5 dBm | 15.5 dBm | 15.4 dBm | model | model |
+| SAR testbench failures (at most 0) | 0 | | | logic around the model | sar_bench |
+| unknown SAR outputs after reset (at most 0) | 0 | | | logic in Icarus | sar_reset |
+| SAR route violations (at most 0) | 0 | | | routed layout | sar_flow |
+| SAR setup slack, slow, 5% derate (at least 0) | 14.93 ns | | | routed layout | sar_flow |
+| SAR hold slack, fast, 5% derate (at least 0) | 0.197 ns | | | routed layout | sar_flow |
 
-The trimmed codes of the 40 mismatch samples at slow are 11 (17 samples), 12 (17), 13 (5) and 14 (1), with no nosat. The planted faults are caught: an uncorrected line end (tests/faults/line_end_uncorrected.patch) fails return loss, and a missing emitter via in the core (tests/faults/missing_emitter_via.patch) fails LVS.
+The trimmed codes of the 40 mismatch samples at slow are 11 (17 samples), 12 (17), 13 (5) and 14 (1), with no nosat. The planted faults are entered in the configurations and caught: an uncorrected line end (tests/faults/line_end_uncorrected.patch) fails return loss, arm devices drawn and simulated at Nx=1 (tests/faults/arm_nx1.patch) fail isolation and move the model's insertion loss (doc/model.md), a missing emitter via in the core (tests/faults/missing_emitter_via.patch) fails LVS, and an inverted comparison in the SAR (tests/faults/inverted_comparison.patch) fails the SAR's testbench.
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
+The only rows not met are the project's own idle_arm_tx and idle_arm_rx, which three recorded layout attempts and the analysis in doc/layout.md show out of reach with these blocks and devices. They carry out_of_reach and stand in signoff/pending, which CI prints.
 
 ## Use
 
@@ -94,10 +103,13 @@ Targets outside CI, whose results are recorded in doc/:
 | `make layout-png` | renders doc/portis_core_layout.png from the core's GDS | doc/layout.md |
 | `make block-sweep` | sparam on the schematic core for several DC block sizes | doc/rf.md |
 | `make -j5 crossings` | the benches at the five crossings of the specification's ranges beyond its corners (CROSSINGS_BENCHES selects benches) | doc/crossings.md |
+| `make power-sweep` | the through path's transient from -10 dBm to 26 dBm at slow and fast, full scale and trimmed code, at two steps | doc/power_handling.md, doc/power_sweep.csv |
+| `make -j2 trim-heldout` | trim_mc on 40 held-out mismatch draws at typ and 40 at slow | doc/trim.md |
+| `make plots` | the datasheet's plots from the last `make signoff` and doc/power_sweep.csv (installs matplotlib from PyPI into build/venv) | doc/datasheet.md |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Magic, KLayout, Python 3, GNU make, patch, a C++ compiler, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`. `signoff run` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts (in $FLOW_HOME, else /opt/orfs/flow), Magic, KLayout, Python 3, GNU make, patch, a C++ compiler, the IHP SG13G2 kit under PDK_ROOT, and the sign-off command `signoff`. `make plots` alone also needs matplotlib, which it installs from PyPI. `signoff run` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Layout of the project
 
@@ -105,12 +117,14 @@ The project needs ngspice 45 with d_cosim, Verilator, Magic, KLayout, Python 3, 
 |---|---|
 | spice/ | one block a file |
 | layout/ | the core's Magic script, the npn13G2 PCell script, the EXTBlock fix-up, the loop estimate and the PNG renderer |
-| benches/ | ngspice decks, and the trim and system benches (benches/portis_bench.py) with their figure code (benches/figures.py) |
+| benches/ | ngspice decks, the trim and system benches (benches/portis_bench.py), the model bench (benches/model.py), the power sweep, the SAR's testbench and reset test, the plots, and the figure code (benches/figures.py) |
 | rtl/ | the SAR and its d_cosim wrapper |
+| model/ | the real-number model of the switch, and of the replica and comparator for the SAR's testbench |
+| flow/ | the SAR's OpenROAD flow script, config and constraints |
 | signoff/ | the configuration, the copied limits file and the pending list |
 | tests/ | tests of the measurement code, the SAR test in ngspice, cases/ and the planted faults in faults/ |
-| doc/ | design review table (design_review.rst), RF design, core layout, trim procedure, crossings and design failures |
+| doc/ | datasheet and its plots, design review table (design_review.rst), RF design, core layout, model, trim procedure, trim logic, power handling, crossings and design failures |
 
 ## CI time
 
-A whole run of .ci/run on a clean clone took 1975 s (33 minutes) on 8 cores, over the 30 minutes aimed at. Most of it is the 40 mismatch samples of trim_mc, each of which runs a 3.5 us search transient of the whole circuit at the 2 MHz sort clock (doc/trim.md), and the system bench at three corners.
+A whole run of .ci/run on a clean clone took 1427 s (24 minutes) on 8 cores, within the 30 minutes aimed at. Most of it is the 40 mismatch samples of trim_mc, each of which runs a 3.5 us search transient of the whole circuit at the 2 MHz sort clock (doc/trim.md), and the system bench, whose tone runs at two steps at three corners. The run before the model, the logic benches and the second tone step were added took 1975 s.

@@ -79,22 +79,26 @@ difference in insertion loss of the two states at full scale, is the row model_a
 
 ## Agreement
 
-Run `signoff sim signoff/portis.toml model --corner typ,slow,fast` (one corner at a time), on the
+From the model bench in the `signoff run signoff/portis.toml` of .ci/run on a clean clone, on the
 extracted core:
 
 | figure | typ model / transistors | slow | fast |
 |---|---|---|---|
 | insertion loss, full scale (dB) | 1.668 / 1.662 | 1.821 / 1.815 | 1.567 / 1.562 |
 | il_error_db | 0.0056 | 0.0062 | 0.0051 |
-| insertion loss at code 1 (dB) | 1.735 / 1.738 | 1.912 / | 1.629 / |
+| insertion loss at code 1 (dB) | 1.735 / 1.738 | 1.912 / 1.922 | 1.629 / 1.630 |
 | isolation, full scale (dB) | 20.21 / 20.21 | 19.71 / 19.71 | 19.92 / 19.92 |
 | return loss, 42 to 58 GHz (dB) | 9.85 / 9.93 | 9.53 / 9.58 | 10.16 / 10.27 |
 | settling after a sel edge, full scale (ns) | 1.04 / 0.90 | 1.72 / 1.45 | 0.69 / 0.61 |
 | settling at half the step (ns) | / 0.89 | / 1.44 | / 0.61 |
-| breakdown-limited input power, BVceo 1.4 V / 1.6 V (dBm) | 13.9 / 14.6 | 13.9 / 14.6 | 14.0 / 14.7 |
-| clamp V_clamp, at 0.5 ps and 0.25 ps (V) | 1.012 / 1.017 | 0.995 / 0.999 | 1.014 / 1.018 |
+| breakdown-limited input power, BVceo 1.4 V / 1.6 V (dBm) | 15.46 / 16.04 | 15.50 / 16.09 | 15.43 / 16.02 |
+| clamp V_clamp, at 0.5 ps and 0.25 ps (V) | 1.470 / 1.471 | 1.467 / 1.474 | 1.454 / 1.459 |
+| peak Vce of the clamp run (V) | 1.81 | 1.75 | 1.84 |
 
-Insertion loss agrees to within 0.01 dB at every corner. Return loss is 0.05 to 0.11 dB
+Insertion loss agrees to within 0.01 dB at every corner. The breakdown-limited power lies 0.3 dB
+above the transient sweep's at slow (15.22 dBm at 0.5 ps, 15.50 dBm at 0.25 ps) and 0.6 dB above
+it at fast (14.81 and 14.84 dBm, doc/power_handling.md), so the datasheet rates power from the
+transient. Return loss is 0.05 to 0.11 dB
 optimistic, because the series R, L and C of each arm holds exactly only at the fit's three
 frequencies in the least-squares sense. The settling model is 14 to 19% slower than the
 transistors at full scale, because the feed's rise is not a single exponential, and the one

@@ -1,0 +1,190 @@
+# PORTIS datasheet
+
+PORTIS is a single-pole double-throw switch for the antenna port of a 50 GHz transceiver in IHP
+SG13G2. The antenna (ant) meets two quarter-wave 50 ohm lines at a T-junction, and each line ends
+at a throw (tx, rx) with a shunt arm of three npn13G2 devices (Nx = 10) to ground. The arm of the
+throw that is not in use is driven into saturation and shorts its throw. Its quarter-wave line
+turns that short into an open at the junction, so the signal passes along the other line. The
+arm at the throw in use has its base held low and loads the throw only with its off capacitance.
+
+Each arm device reaches its throw through its own MIM DC block (0.15 pF, cap_rfcmim) and takes
+its base current through its own 1 kohm rppd feed from a 4-bit binary-weighted PMOS array in
+triode. The array code sets the base drive. It is found once at wafer sort by a
+successive-approximation search on a replica of one arm device, with a StrongARM comparator,
+and is then held on static pins. The search finds the least drive that keeps the replica
+saturated at a test current tied to the arm's rated RF current.
+
+The macro contains the core (both arms and both arrays, drawn and extracted), the steering stage,
+the replica, the comparator and the two lines. The lines are a lumped model of thin-film line
+with Q = 20 and are not drawn. The SAR is synthesisable SystemVerilog used by the sort program.
+
+![core layout](portis_core_layout.png)
+
+## Pins
+
+| pin | type | function |
+|---|---|---|
+| ant | RF | antenna port, 50 ohm, at ground potential at DC |
+| tx, rx | RF | throws, 50 ohm, at ground potential at DC |
+| vdd, vss | supply | bias supply, 1.2 V nominal |
+| sel | digital in | 0 routes ant to tx, 1 routes ant to rx |
+| code3 to code0 | digital in | base drive code, static after sort; 0 is read as 15 |
+| trim_en | digital in | 1 powers the replica and the comparator for the sort trim, 0 in use |
+| clk | digital in | comparator clock at sort |
+| iref | analog in | reference current sunk at sort, 100 uA |
+| sat | digital out | comparator output at sort, 1 where the replica is saturated |
+
+| sel | biased arm | signal path | throw in use |
+|---|---|---|---|
+| 0 | rx | ant to tx | tx |
+| 1 | tx | ant to rx | rx |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | 0 | 27 | 85 | C |
+| frequency band | 42 | 50 | 58 | GHz |
+| source and load impedance | | 50 | | ohm |
+| iref at sort | | 100 | | uA |
+| clk at sort: period, low phase at the end of each period | 500, 20 | | | ns |
+| available input power, through path | | | see Power handling | dBm |
+
+## Results
+
+The three corners are typ (tt, 1.2 V, 27 C), slow (ss MOS with wcs passives and HBT, 1.08 V,
+0 C) and fast (ff with bcs, 1.32 V, 85 C). "Extracted" means that the core comes from its drawn
+layout, extracted by Magic with capacitance and with the 7.2 pH loop estimate of each arm in
+series, while the steering stage, replica, comparator and lines are simulated from their SPICE
+netlists. "Model" means the real-number model on block figures of that extracted core
+(doc/model.md). The runs are the benches of `signoff run signoff/portis.toml` named in the last
+column, from the run of .ci/run on a clean clone, except core_ron, which is in
+signoff/portis_core.toml, and the power sweep, which is `make power-sweep` outside CI.
+
+| figure (limit) | typ | slow | fast | source | run |
+|---|---|---|---|---|---|
+| insertion loss at 50 GHz, worse state, full scale (at most 3.0 dB) | 1.66 dB | 1.81 dB | 1.56 dB | extracted | sparam |
+| isolation at 50 GHz, worse state, full scale (at least 12 dB) | 20.2 dB | 19.7 dB | 19.9 dB | extracted | sparam |
+| antenna return loss, 42 to 58 GHz (at least 8 dB) | 9.93 dB | 9.58 dB | 10.27 dB | extracted | sparam |
+| routing margin, selected over idle throw (at least 9 dB) | 18.5 dB | 17.9 dB | 18.4 dB | extracted | sparam |
+| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps (at least 9 dB) | 16.12 dB | 15.79 dB | 16.64 dB | extracted | system |
+| settling after a sel edge at the trimmed code (no limit) | 2.37 ns (code 3) | 1.63 ns (code 12) | 1.96 ns (code 2) | extracted | system |
+| insertion loss, model against transistors (at most 0.3 dB) | 0.006 dB | 0.006 dB | 0.005 dB | model | model |
+| insertion loss at code 1, model | 1.74 dB | 1.91 dB | 1.63 dB | model | model |
+| isolation at code 1, model | 19.3 dB | 18.4 dB | 19.3 dB | model | model |
+| biased arm resistance at 50 GHz, full scale | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron |
+| idle arm at its throw (project target 64 fF, unmet) | 87.0 fF | 91.3 fF | 83.1 fF | extracted | sparam |
+| bias power, full scale (at most 2 mW) | 0.729 mW | | | extracted | power |
+| bias power at code 3, the typ trimmed code | 0.339 mW | | | extracted | power |
+| trimmed code at sort, search against sweep | 3, 0 codes off | 12, 0 codes off | 2, 0 codes off | extracted | trim |
+| insertion loss at the held code less full scale (at most 0.3 dB) | 0.028 dB | 0.003 dB | 0.038 dB | extracted | trim |
+| trim yield, 40 mismatch samples (at least 0.95) | | 1.00 | | extracted | trim_mc |
+| input power rating, lower of P1dB and BVceo | | 15.2 dBm | 14.8 dBm | extracted | make power-sweep |
+| SAR bench failures, reset unknowns, route violations | 0, 0, 0 | | | model, logic | sar_bench, sar_reset, sar_flow |
+| SAR setup slack (slow), hold slack (fast), 5% derate | 14.93 ns | | 0.197 ns | routed layout | sar_flow |
+
+## Trim procedure
+
+The code is set once at wafer sort, at 1.2 V and 27 C.
+
+1. Apply vdd, set trim_en to 1 and sink 100 uA from iref. The replica sources 28 times iref
+   (2.8 mA) into its device, whose base drive is 1/40 of one arm device's at the same code.
+2. Run clk with a period of 500 ns or longer and a low phase of 20 ns at the end of each period.
+   Reset the SAR and assert start for one rising edge.
+3. After five rising edges the SAR asserts done. Read code and nosat.
+4. Set trim_en to 0, stop iref, and set the code pins to the result. A nosat die is set to 15.
+
+The result is the least code at which the replica is saturated, so each arm device is saturated
+up to 40 times 2.8 mA of collector current at the sort condition (336 mA per arm). Over 40
+mismatch samples at slow, the search agreed with an exhaustive sweep of the replica on every
+sample, and the insertion loss at the held code lay within 0.005 dB of full scale (trim_mc). Where
+the trim is skipped, code 0 on the pins gives full scale. doc/trim.md and doc/logic.md hold the
+details.
+
+## Power handling
+
+The input power is rated at 14.8 dBm of available power at the antenna, over the corners swept.
+The rating is the lower of the input 1 dB compression point and the power at which the idle arm's
+peak Vce reaches the kit's minimum BVceo of 1.4 V, and breakdown sets it at both corners.
+
+On the through path the idle arm sees the full swing at its throw. Each idle collector is pulled
+down on the negative half-cycle until its base-collector junction conducts, which charges its DC
+block and lifts the collector's mean, so its positive peak Vce grows with the swing. The kit's
+VBIC card models only weak avalanche of a conducting device, so no simulation shows the idle arm
+breaking down. The limit is the idle devices' peak Vce in the transient against BVceo (1.4 V
+minimum, 1.6 V target, from the kit's process specification).
+
+| corner | code | small-signal gain (dB) | P1dB (dBm) | peak Vce 1.4 V at (dBm) | peak Vce 1.6 V at (dBm) | biased arm saturated up to (dBm) |
+|---|---|---|---|---|---|---|
+| slow | 15 | -1.92 / -2.00 | 21.05 / 20.91 | 15.22 / 15.50 | 16.13 / 16.45 | 22.94 / 21.73 |
+| slow | 12 (trimmed) | -1.93 / -2.01 | 21.01 / 20.80 | 15.24 / 15.57 | 16.16 / 16.52 | 22.67 / 21.31 |
+| fast | 15 | -1.59 / -1.63 | 19.63 / 19.80 | 14.81 / 14.84 | 15.74 / 15.77 | 25.23 / 24.33 |
+| fast | 2 (trimmed) | -1.68 / -1.76 | 19.46 / 19.24 | 14.93 / 15.11 | 15.87 / 16.08 | 21.87 / 20.77 |
+
+Each cell gives the figure of a transient at a 0.5 ps step and at 0.25 ps, on the extracted core,
+from `make power-sweep` (doc/power_handling.md, which holds isolation, the clamp and every point
+in doc/power_sweep.csv). In transient a saturated npn13G2 drifts off its operating point by more
+at finer steps, so the biased arm's figures move with the step (doc/failures.md). The typical
+corner, the route to rx and mismatch were not swept.
+
+The model estimates the breakdown-limited power from a clamp run on the steering stage and core
+at each corner (model bench, extracted core): 15.5, 15.5 and 15.4 dBm at 1.4 V and 16.0, 16.1 and 16.0 dBm at 1.6 V at typ, slow and fast.
+At 1.4 V it lies 0.3 dB above the transient at slow (0.5 ps) and 0.6 dB above it at fast, so the
+rating is taken from the transient.
+
+The trim's test current is tied to this rating. At the trimmed code at slow and cold, the biased
+arm stays saturated (both junctions forward at every time point) up to 21.3 dBm, 6.1 dB above
+the slow rating, and up to 20.8 dBm at the trimmed code at fast.
+
+## Bias power
+
+Supply power in use, with trim_en at 0 and the sort circuits idle, from the power bench at typ
+(1.2 V, 27 C, extracted core, both sel states, worse state): 0.729 mW at full scale and 0.339 mW
+at code 3, the code that the trim gives at typ. The same at half the transient step gives
+0.729 mW. Only the biased arm draws current, so the power is vdd times its base current plus
+leakage, and it scales with the code through the array. The power bench does not run at slow or
+fast, and the specification's bias row is set at typ only.
+
+## Line loss
+
+The lines are one lumped pi section each, with the series resistance of Q = 20 at 50 GHz
+(2.5 ohm). Their loss follows from that Q and is part of every RF figure above. In the through
+line alone it is 0.47 dB, more than the pi / (4 Q) neper (0.34 dB) of a distributed quarter wave
+at Q = 20, because one lumped section carries about 1.4 times the load current through its
+resistor. A line drawn with another Q changes insertion loss and isolation accordingly.
+
+## Stability and start-up
+
+PORTIS contains no feedback amplifier and no self-biased block. The comparator is a clocked
+latch that is reset in every cycle, and every bias comes from the code or from the bench's
+reference current. No stability or start-up figure applies.
+
+## Limitations
+
+- The idle arm at its throw is 91.3 fF at slow (87.0 at typ, 83.1 at fast), over the 64 fF that
+  the line's one pi section holds at its end. The line ends carry no capacitor, and return loss
+  is still met with at least 1.5 dB of margin. This row of the project is listed as unmet in
+  signoff/pending (doc/layout.md).
+- The kit states its npn13G2 card for Vce from 0.4 to 2.0 V. A saturated arm works below that
+  range, so its resistance is the card's extrapolation.
+- The kit's VBIC card models only weak avalanche of a conducting device, so breakdown of the idle
+  arm is judged from its peak Vce against BVceo, not simulated.
+- The lines are ideal lumped elements, and the only ideal elements in the macro. Every other
+  resistor and capacitor is the kit's.
+- The comparator's noise is not characterised, by .noise or otherwise. Its threshold lies at
+  least 0.15 V from both levels of the replica's collector at every corner (doc/trim.md), so
+  only a replica whose collector lies within the comparator's offset and noise of vth at the edge
+  code can move the result, by one code.
+- The SAR starts a new search on every rising edge with start high once a search has ended, so
+  start must be held for one edge only.
+
+## Plots
+
+`make plots` draws these from the last `make signoff` run and from doc/power_sweep.csv.
+
+![S-parameters](sparam.png)
+
+![insertion loss and isolation against code](code.png)
+
+![gain and isolation against input power](power.png)
