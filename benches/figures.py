@@ -53,7 +53,9 @@ def read_table(path):
 
 
 def at(scale, values, point):
-    """Linear interpolation of values at one point of the scale."""
+    """Linear interpolation of values at one point of the scale; a one-point sweep must sit at that point."""
+    if len(scale) == 1 and scale[0] == point:
+        return values[0]
     for index in range(len(scale) - 1):
         low, high = scale[index], scale[index + 1]
         if low <= point <= high:

@@ -2,7 +2,6 @@
 """Model bench of PORTIS: block runs of the core and the steering stage at the corner, the real-number
 model (model/portis_model.sv) on their figures, and the transistors of the whole circuit beside it."""
 
-import math
 import os
 import re
 import subprocess
@@ -10,8 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import (FREQUENCY, SELECTED, STATES, FigureError, at, feed_constants, printed, read_table,  # noqa: E402
-                     resample, series_fit, settle_time, sparam_figures, spice_number, tone_amplitude)
+from figures import (FREQUENCY, SELECTED, STATES, FigureError, at, feed_constants, loss_db, printed,  # noqa: E402
+                     read_table, resample, series_fit, settle_time, sparam_figures, spice_number, tone_amplitude)
 from netlist import arm_devices  # noqa: E402
 from simulation import simulate  # noqa: E402
 
@@ -135,18 +134,22 @@ def sel_steps(vdd):
     return f"pwl(0 0 {rise:g} 0 {rise + 0.2e-9:g} {vdd:g} {fall:g} {vdd:g} {fall + 0.2e-9:g} 0)"
 
 
+def sel_edges(folder, name, title, template, ports, feeds, fields, vdd, step):
+    """Transient of both sel edges at full-scale code: sel and the two feeds, on a uniform grid of the step."""
+    probes = " ".join(["v(sel)"] + [f"v({feed})" for feed in feeds])
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {step:g} {FEED_STOP:g} 0 {step:g}",
+               f"linearize {probes}", f"wrdata {name}.txt {probes}"]
+    simulate(folder, name, deck(title, template, control, sel_source=sel_steps(vdd), ports=ports, **fields))
+    table = read_table(folder / f"{name}.txt")
+    return table["scale"], table["v(sel)"], *(table[f"v({feed})"] for feed in feeds)
+
+
 def feed_steps(folder, fields, vdd, step):
     """Both feeds of the steering stage and core after a sel edge each way, full-scale code."""
-    ports = "* arm ports\nrtx tx 0 50\nrrx rx 0 50"
-    name = f"feed_{step * 1e12:g}ps"
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {step:g} {FEED_STOP:g} 0 {step:g}",
-               "linearize v(sel) v(ftx) v(frx)", f"wrdata {name}.txt v(sel) v(ftx) v(frx)"]
-    simulate(folder, name, deck("PORTIS model bench: feed time constants", BLOCKS, control,
-                                sel_source=sel_steps(vdd), ports=ports, **fields))
-    table = read_table(folder / f"{name}.txt")
-    edges = feed_constants(table["scale"], table["v(sel)"], table["v(ftx)"], table["v(frx)"], vdd / 2)
+    waves = sel_edges(folder, f"feed_{step * 1e12:g}ps", "PORTIS model bench: feed time constants", BLOCKS,
+                      "* arm ports\nrtx tx 0 50\nrrx rx 0 50", ("ftx", "frx"), fields, vdd, step)
     params = {}
-    for edge in edges:
+    for edge in feed_constants(*waves, vdd / 2):
         state = 1 if edge["sel_rising"] else 0
         for name in ("delay_on", "tau_on", "delay_off", "tau_off"):
             params[(name, state, 0)] = edge[name]
@@ -210,20 +213,14 @@ def transistors(folder, fields, vdd):
     for code in (15, 1):
         for state in STATES:
             table = tables[state] if code == 15 else read_table(folder / f"whole_sel{state}_code{code}.txt")
-            figures[f"il_sel{state}_code{code}_db"] = -20 * math.log10(abs(at(table["scale"], table[SELECTED[state]], FREQUENCY))
-                                                                       if len(table["scale"]) > 1 else abs(table[SELECTED[state]][0]))
+            figures[f"il_sel{state}_code{code}_db"] = loss_db(at(table["scale"], table[SELECTED[state]], FREQUENCY))
     return figures
 
 
 def whole_settle(folder, fields, vdd, step):
-    ports = "* rf ports\nrant ant 0 50\nrtx tx 0 50\nrrx rx 0 50"
-    name = f"whole_settle_{step * 1e12:g}ps"
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {step:g} {FEED_STOP:g} 0 {step:g}",
-               "linearize v(sel) v(xdut.ftx) v(xdut.frx)", f"wrdata {name}.txt v(sel) v(xdut.ftx) v(xdut.frx)"]
-    simulate(folder, name, deck("PORTIS model bench: whole circuit settling", WHOLE, control,
-                                sel_source=sel_steps(vdd), ports=ports, **fields))
-    table = read_table(folder / f"{name}.txt")
-    return settle_time(table["scale"], table["v(sel)"], table["v(xdut.ftx)"], table["v(xdut.frx)"], vdd / 2)
+    waves = sel_edges(folder, f"whole_settle_{step * 1e12:g}ps", "PORTIS model bench: whole circuit settling", WHOLE,
+                      "* rf ports\nrant ant 0 50\nrtx tx 0 50\nrrx rx 0 50", ("xdut.ftx", "xdut.frx"), fields, vdd, step)
+    return settle_time(*waves, vdd / 2)
 
 
 def run_model(folder, root, params):

@@ -136,9 +136,8 @@ def core_base_current():
     return " + ".join(ARM_BASE.format(path=path) for path in device_paths(netlist, "portis_core", "npn13g2", "xdut.xcore"))
 
 
-def corner_sparam(code, label, vdd, temp):
+def corner_sparam(code, label, vdd, temp, base_current):
     """Control lines: both states at the corner with the code held (None: the search result), base current and insertion loss at 50 GHz."""
-    base_current = core_base_current()
     held = [f"alterparam set{bit}=$held{bit}" for bit in range(4)]
     lines = (held if code is None else set_code(code)) + [f"alterparam vdd={vdd}", "alterparam trim=0", "alterparam run=0"]
     for state in STATES:
@@ -196,7 +195,8 @@ def deck(root, control, rf, sel_source, vdd):
 
 def trim(folder, root, vdd, temp):
     control = ["set num_threads=1"] + sort_search()
-    control += corner_sparam(None, "trim", vdd, temp) + corner_sparam(15, "full", vdd, temp)
+    base_current = core_base_current()
+    control += corner_sparam(None, "trim", vdd, temp, base_current) + corner_sparam(15, "full", vdd, temp, base_current)
     text = simulate(folder, "bench", deck(root, control, SPARAM_PORTS, "{sel*vdd}", vdd))
     code, nosat = sar_result(text, SORT_VDD)
     il_trim, ib_trim, seen = arm_figures(text, "trim")

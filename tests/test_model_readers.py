@@ -1,8 +1,5 @@
 import math
-import shutil
-import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -11,21 +8,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
 from figures import FigureError  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+from ngspice_case import run_case  # noqa: E402
+
 
 class OnNgspiceOutput(unittest.TestCase):
     """The model bench's fits on files that ngspice itself writes from elements with known values."""
 
     @classmethod
     def setUpClass(cls):
-        if shutil.which("ngspice") is None:
-            raise RuntimeError("ngspice is not on PATH")
-        cls.folder = tempfile.TemporaryDirectory()
+        cls.folder = run_case("model_blocks.sp")
         folder = Path(cls.folder.name)
-        shutil.copy(ROOT / "tests/cases/model_blocks.sp", folder)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        done = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-        if done.returncode != 0:
-            raise RuntimeError(f"ngspice failed:\n{done.stdout}{done.stderr}")
         cls.rlc = figures.read_table(folder / "series_rlc.txt")
         cls.feeds = figures.read_table(folder / "feeds.txt")
 
@@ -85,6 +78,11 @@ class Fits(unittest.TestCase):
         figures.feed_constants(time, sel, rising, falling, 0.6)
         with self.assertRaises(FigureError):
             figures.feed_constants(time, sel, falling, rising, 0.6)
+
+    def test_one_point_sweep(self):
+        self.assertEqual(figures.at([50e9], [complex(0.5, -0.1)], 50e9), complex(0.5, -0.1))
+        with self.assertRaises(FigureError):
+            figures.at([50e9], [0.5], 42e9)
 
     def test_resample(self):
         grid, values = figures.resample([0.0, 1.0, 3.0], [0.0, 2.0, 0.0], 0.5)

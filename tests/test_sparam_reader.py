@@ -1,15 +1,15 @@
 import cmath
 import math
-import shutil
-import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests"))
+from ngspice_case import run_case  # noqa: E402
 
 Z0 = 50.0
 
@@ -37,17 +37,8 @@ class ReaderOnNgspiceOutput(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        if shutil.which("ngspice") is None:
-            raise RuntimeError("ngspice is not on PATH")
-        cls.folder = tempfile.TemporaryDirectory()
-        folder = Path(cls.folder.name)
-        shutil.copy(ROOT / "tests/cases/attenuator_two_port.sp", folder)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        done = subprocess.run(["ngspice", "-b", "attenuator_two_port.sp"], cwd=folder,
-                              capture_output=True, text=True, timeout=120)
-        if done.returncode != 0:
-            raise RuntimeError(f"ngspice failed:\n{done.stdout}{done.stderr}")
-        cls.table = figures.read_table(folder / "attenuator.txt")
+        cls.folder = run_case("attenuator_two_port.sp")
+        cls.table = figures.read_table(Path(cls.folder.name) / "attenuator.txt")
 
     @classmethod
     def tearDownClass(cls):
