@@ -127,4 +127,4 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys and 
 
 ## CI time
 
-A whole run of .ci/run on a clean clone took 1427 s (24 minutes) on 8 cores, within the 30 minutes aimed at. Most of it is the 40 mismatch samples of trim_mc, each of which runs a 3.5 us search transient of the whole circuit at the 2 MHz sort clock (doc/trim.md), and the system bench, whose tone runs at two steps at three corners. The run before the model, the logic benches and the second tone step were added took 1975 s.
+Three whole runs of .ci/run on clean clones of the present code took 1427 s, 1595 s and 1973 s (24 to 33 minutes) on 8 cores, so the 30 minutes aimed at is met on some runs and missed on others. Most of it is the 40 mismatch samples of trim_mc, each of which runs a 3.5 us search transient of the whole circuit at the 2 MHz sort clock (doc/trim.md), and the system bench, whose tone runs at two steps at three corners. The run before the model, the logic benches and the second tone step were added took 1975 s.
