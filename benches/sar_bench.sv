@@ -34,7 +34,11 @@ module sar_bench;
     logic [3:0] code;
     logic       done;
     logic       nosat;
+    logic       fault;
     logic       sat;
+    logic       sense_sat;
+    logic       stuck_high;
+    logic       stuck_low;
     real        test_current;
     real        offset;
 
@@ -53,8 +57,11 @@ module sar_bench;
         .sat   (sat),
         .code  (code),
         .done  (done),
-        .nosat (nosat)
+        .nosat (nosat),
+        .fault (fault)
     );
+
+    assign sat = stuck_high ? 1'b1 : (stuck_low ? 1'b0 : sense_sat);
 
     portis_sense #(
         .vdd          (VDD),
@@ -75,7 +82,7 @@ module sar_bench;
         .offset       (offset),
         .base_current (),
         .col          (),
-        .sat          (sat)
+        .sat          (sense_sat)
     );
 
     // a second replica, stepped through every code by the bench, gives the expected result
@@ -118,10 +125,10 @@ module sar_bench;
     endtask
 
     task automatic expect_outputs(input string name, input logic [3:0] want_code, input logic want_done,
-                                  input logic want_nosat);
-        check(code === want_code && done === want_done && nosat === want_nosat,
-              $sformatf("%s: code %b done %b nosat %b, expected code %b done %b nosat %b",
-                        name, code, done, nosat, want_code, want_done, want_nosat));
+                                  input logic want_nosat, input logic want_fault = 1'b0);
+        check(code === want_code && done === want_done && nosat === want_nosat && fault === want_fault,
+              $sformatf("%s: code %b done %b nosat %b fault %b, expected code %b done %b nosat %b fault %b",
+                        name, code, done, nosat, fault, want_code, want_done, want_nosat, want_fault));
     endtask
 
     task automatic next_edge;
@@ -203,32 +210,49 @@ module sar_bench;
         end
     endtask
 
-    // start over one rising edge, with start also high over the search edges marked in pulses
+    // start over one rising edge, with start also high over the search edges marked in pulses,
+    // and trim_en low over the clock periods that end at the edges marked in drops (0 is the start edge)
     task automatic search(input string name, input logic [3:0] want_code, input logic want_nosat,
-                          input logic [4:1] pulses);
+                          input logic [4:1] pulses, input logic want_fault = 1'b0,
+                          input logic [4:0] drops = 5'b00000);
         int edges;
 
         start = 1'b1;
+        trim_en = !drops[0];
         next_edge();
         start = 1'b0;
-        check(done === 1'b0, $sformatf("%s: done %b after the start edge, expected 0", name, done));
+        check(done === 1'b0 && nosat === 1'b0 && fault === 1'b0,
+              $sformatf("%s: done %b nosat %b fault %b after the start edge, expected 0", name, done, nosat,
+                        fault));
 
         edges = 0;
         do begin
             edges++;
             start = (edges <= 4) ? pulses[edges] : 1'b0;
+            trim_en = (edges <= 4) ? !drops[edges] : 1'b1;
             next_edge();
         end while (done !== 1'b1 && edges < 8);
         start = 1'b0;
+        trim_en = 1'b1;
 
         check(edges == 4 && done === 1'b1,
               $sformatf("%s: done %b after %0d search edges, expected 1 after 4", name, done, edges));
-        expect_outputs(name, want_code, 1'b1, want_nosat);
+        expect_outputs(name, want_code, 1'b1, want_nosat, want_fault);
 
         repeat (3) begin
             next_edge();
-            expect_outputs({name, ", held"}, want_code, 1'b1, want_nosat);
+            expect_outputs({name, ", held"}, want_code, 1'b1, want_nosat, want_fault);
         end
+    endtask
+
+    task automatic reset_idle(input string name);
+        rst_n = 1'b0;
+        #1;
+        expect_outputs({name, ", in reset"}, 4'd0, 1'b0, 1'b0);
+        next_edge();
+        rst_n = 1'b1;
+        next_edge();
+        expect_outputs({name, ", idle after reset"}, 4'd0, 1'b0, 1'b0);
     endtask
 
     task automatic run_case(input string name, input real current, input real input_offset);
@@ -268,12 +292,15 @@ module sar_bench;
         logic [3:0] other_code;
         logic       other_nosat;
         int         edge_count;
+        logic [3:0] dropped_code[5];
 
         offsets = '{0.0, OFFSET_STEP, -OFFSET_STEP};
 
         rst_n = 1'b0;
         start = 1'b0;
         trim_en = 1'b0;
+        stuck_high = 1'b0;
+        stuck_low = 1'b0;
         test_current = SORT_CURRENT;
         offset = 0.0;
         sweep_code = 4'd1;
@@ -405,6 +432,43 @@ module sar_bench;
         sweep(want_code, want_nosat);
         search("start pulsed over the first and third search edges, offset 10 mV", want_code, want_nosat,
                4'b0101);
+
+        // comparator stuck at 1 from reset, flagged with code 0
+        midway_current(6, current);
+        test_current = current;
+        offset = 0.0;
+        stuck_high = 1'b1;
+        reset_idle("sat stuck at 1");
+        search("sat stuck at 1", 4'd0, 1'b0, 4'b0000, 1'b1);
+        search("sat stuck at 1, restarted from the flagged result", 4'd0, 1'b0, 4'b0000, 1'b1);
+        stuck_high = 1'b0;
+        reset_idle("reset after a flagged result");
+
+        // Stuck at 1 after a good result, restarted without a reset. The start edge reads the comparator
+        // on the held code, which saturates, so the search returns code 1 unflagged.
+        sweep(want_code, want_nosat);
+        check(want_code === 4'd6 && want_nosat === 1'b0,
+              $sformatf("stuck cases: sweep gives code %0d nosat %b, expected 6", want_code, want_nosat));
+        search("threshold 6 before the comparator sticks", 4'd6, 1'b0, 4'b0000);
+        stuck_high = 1'b1;
+        search("sat stuck at 1 after a good result, unflagged", 4'd1, 1'b0, 4'b0000);
+        stuck_high = 1'b0;
+
+        // comparator stuck at 0, reported as nosat at code 15
+        stuck_low = 1'b1;
+        reset_idle("sat stuck at 0");
+        search("sat stuck at 0", 4'd15, 1'b1, 4'b0000);
+        stuck_low = 1'b0;
+
+        // trim_en low for one clock period, which the comparator reads as 0 for one decision
+        dropped_code = '{4'd6, 4'd9, 4'd6, 4'd7, 4'd6};
+        for (int position = 0; position <= 4; position++) begin
+            reset_idle($sformatf("trim_en low over decision %0d", position));
+            search($sformatf("threshold 6, trim_en low over the decision at search edge %0d", position),
+                   dropped_code[position], 1'b0, 4'b0000, 1'b0, 5'(1 << position));
+            $display("threshold 6, trim_en low over the decision at search edge %0d: code %0d fault %b",
+                     position, code, fault);
+        end
 
         $display("sar_bench: %0d checks", checks);
         $display("failures = %0d", failures);

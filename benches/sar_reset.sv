@@ -17,6 +17,7 @@ module sar_reset;
     logic [3:0] unknown_code;
     logic       unknown_done;
     logic       unknown_nosat;
+    logic       unknown_fault;
 
     // inputs at defined levels from time 0
     logic       defined_start;
@@ -24,10 +25,11 @@ module sar_reset;
     logic [3:0] defined_code;
     logic       defined_done;
     logic       defined_nosat;
+    logic       defined_fault;
 
     // one flag for each output bit of each case, set once the bit is found unknown
-    logic [5:0] unknown_found;
-    logic [5:0] defined_found;
+    logic [6:0] unknown_found;
+    logic [6:0] defined_found;
 
     assign unknown_clk = clock_on ? clk : 1'bx;
 
@@ -38,7 +40,8 @@ module sar_reset;
         .sat   (unknown_sat),
         .code  (unknown_code),
         .done  (unknown_done),
-        .nosat (unknown_nosat)
+        .nosat (unknown_nosat),
+        .fault (unknown_fault)
     );
 
     portis_sar defined_inputs (
@@ -48,7 +51,8 @@ module sar_reset;
         .sat   (defined_sat),
         .code  (defined_code),
         .done  (defined_done),
-        .nosat (defined_nosat)
+        .nosat (defined_nosat),
+        .fault (defined_fault)
     );
 
     initial begin
@@ -64,11 +68,11 @@ module sar_reset;
         #(SETTLE_NS);
     endtask
 
-    function automatic logic [5:0] inspect(input string name, input string when, input logic [5:0] bits);
-        string labels[6] = '{"nosat", "done", "code[0]", "code[1]", "code[2]", "code[3]"};
+    function automatic logic [6:0] inspect(input string name, input string when, input logic [6:0] bits);
+        string labels[7] = '{"fault", "nosat", "done", "code[0]", "code[1]", "code[2]", "code[3]"};
 
         inspect = '0;
-        for (int index = 0; index < 6; index++) begin
+        for (int index = 0; index < 7; index++) begin
             if (bits[index] === 1'bx || bits[index] === 1'bz) begin
                 $display("unknown: %s, %s, %s is %b", name, when, labels[index], bits[index]);
                 inspect[index] = 1'b1;
@@ -77,8 +81,8 @@ module sar_reset;
     endfunction
 
     task automatic inspect_both(input string when);
-        unknown_found |= inspect("inputs at x", when, {unknown_code, unknown_done, unknown_nosat});
-        defined_found |= inspect("inputs defined", when, {defined_code, defined_done, defined_nosat});
+        unknown_found |= inspect("inputs at x", when, {unknown_code, unknown_done, unknown_nosat, unknown_fault});
+        defined_found |= inspect("inputs defined", when, {defined_code, defined_done, defined_nosat, defined_fault});
     endtask
 
     initial begin

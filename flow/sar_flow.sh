@@ -61,19 +61,44 @@ logged=$(sed -n 's/.*\[INFO DRT-0199\] *Number of violations = \([0-9][0-9]*\)\.
 [ -n "$logged" ] || fail "no violation count in $logs/5_2_route.log"
 [ "$logged" -eq "$violations" ] || fail "$drc_report lists $violations violations, the router logged $logged"
 
-# slack, one corner at a time
-number='-?[0-9]+\.[0-9]+'
-for corner in slow fast; do
-  flow run RUN_SCRIPT="$root/flow/corner_slack.tcl" RUN_LOG_NAME_STEM="7_slack_$corner" \
-    SLACK_CORNER=$corner > "$work/slack_$corner.log" 2>&1 || true
-  grep -E '^Error|^\[ERROR' "$work/slack_$corner.log" >&2 || true
+# slack, one corner and one extraction at a time
+# the kit's OpenRCX sets: maximum at slow, minimum at fast
+rc_rules=${PDK_ROOT:-}/ihp-sg13g2/libs.tech/librelane/openrcx
+for rc in max min; do
+  [ -s "$rc_rules/ihp-sg13g2.$rc.magic.rules" ] || fail "missing $rc_rules/ihp-sg13g2.$rc.magic.rules"
 done
-setup=$(sed -n -E "s/^corner slow setup_slack_ns ($number)$/\1/p" "$work/slack_slow.log")
-hold=$(sed -n -E "s/^corner fast hold_slack_ns ($number)$/\1/p" "$work/slack_fast.log")
-[ -n "$setup" ] || fail "no setup slack at the slow corner, see $work/slack_slow.log"
-[ -n "$hold" ] || fail "no hold slack at the fast corner, see $work/slack_fast.log"
+number='-?[0-9]+\.[0-9]+'
+for run in slow:nominal slow:max fast:nominal fast:min; do
+  corner=${run%:*}
+  rc=${run#*:}
+  rules=()
+  [ "$rc" = nominal ] || rules=(SLACK_RC_RULES="$rc_rules/ihp-sg13g2.$rc.magic.rules")
+  flow run RUN_SCRIPT="$root/flow/corner_slack.tcl" RUN_LOG_NAME_STEM="7_slack_${corner}_$rc" \
+    SLACK_CORNER=$corner SLACK_RC=$rc "${rules[@]}" > "$work/slack_${corner}_$rc.log" 2>&1 || true
+  grep -E '^Error|^\[ERROR' "$work/slack_${corner}_$rc.log" >&2 || true
+done
+
+slack() {
+  sed -n -E "s/^corner $1 rc $2 $3_slack_ns ($number)$/\1/p" "$work/slack_$1_$2.log"
+}
+declare -A found
+for key in slow:nominal:setup slow:max:setup fast:nominal:hold fast:min:hold; do
+  IFS=: read -r corner rc side <<< "$key"
+  found[$key]=$(slack "$corner" "$rc" "$side")
+  [ -n "${found[$key]}" ] || fail "no $side slack at $corner with the $rc extraction, see $work/slack_${corner}_$rc.log"
+done
+
+# The kit's maximum and minimum sets bracket its own nominal magic set, not the flow's nominal
+# rules, so each row takes the worse of the flow's extraction and the corner's set.
+worse() {
+  awk -v a="$1" -v b="$2" 'BEGIN { print (a < b) ? a : b }'
+}
 
 echo "route_violations = $violations"
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
+echo "setup_slack_ns = $(worse "${found[slow:nominal:setup]}" "${found[slow:max:setup]}")"
+echo "hold_slack_ns = $(worse "${found[fast:nominal:hold]}" "${found[fast:min:hold]}")"
+echo "setup_slack_nominal_rc_ns = ${found[slow:nominal:setup]}"
+echo "setup_slack_max_rc_ns = ${found[slow:max:setup]}"
+echo "hold_slack_nominal_rc_ns = ${found[fast:nominal:hold]}"
+echo "hold_slack_min_rc_ns = ${found[fast:min:hold]}"
 echo "sar_flow: $(( $(date +%s) - start )) s in $work" >&2

@@ -1,7 +1,7 @@
-// d_cosim takes each vector msb first: adut [clk rst_n start sat] [code3 code2 code1 code0 done nosat] dut
+// d_cosim takes each vector msb first: adut [clk rst_n start sat] [code3 code2 code1 code0 done nosat fault] dut
 module portis_sar_cosim (
     input  logic [3:0] in,
-    output logic [5:0] out
+    output logic [6:0] out
 );
 
     portis_sar sar (
@@ -9,9 +9,10 @@ module portis_sar_cosim (
         .rst_n (in[2]),
         .start (in[1]),
         .sat   (in[0]),
-        .code  (out[5:2]),
-        .done  (out[1]),
-        .nosat (out[0])
+        .code  (out[6:3]),
+        .done  (out[2]),
+        .nosat (out[1]),
+        .fault (out[0])
     );
 
 endmodule
