@@ -9,8 +9,8 @@ xcomparator vdd vss trim_en clk col vth sat portis_comparator
 
 * arm loops, rf port through block and device back to the vss plane (layout loop estimate);
 * the core's vss is one net, so each loop stands whole on its port side
-lloop_tx tx tx_arm 7.2p $ layout/loop.py
-lloop_rx rx rx_arm 7.2p $ layout/loop.py
+lloop_tx tx tx_arm 10.4p $ layout/loop.py
+lloop_rx rx rx_arm 10.4p $ layout/loop.py
 
 * estimated wire loads of the blocks not yet drawn; the core's own come from its extraction
 cwire_ftx ftx vss 4f

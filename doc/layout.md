@@ -103,44 +103,121 @@ joined at the level above, so the arms share no return inductance.
 
 ## Loop inductance
 
-Magic extracts no inductance, so the loop of each arm (rf port, bus, block, device, emitter
-and the vss plane back to the port's vss label) is estimated from the drawn geometry by
-`python3 layout/loop.py`, segment by segment.
+Magic extracts no inductance, so the loop of each arm is estimated from the drawn geometry by
+`python3 layout/loop.py` and stands in spice/portis.sp as lloop_tx and lloop_rx, in series
+with the whole arm. The loop starts at the port's label on TopMetal2 and runs along the bus
+and the finger, down through the TopVia2 pair into the block, from the block's bottom-plate
+feed along the Metal5 link and down the collector stack to the collector bar, through the
+device, back along the emitter rail and down the emitter via to the block's guard ring, and
+through the vss plane to the stack under the port's vss label on TopMetal1. The gap between
+the two labels is the port itself and is not counted.
 
-A strip over a plane takes Hammerstad's microstrip inductance in air,
-L' = mu0 / (w/h + 1.393 + 0.667 ln(w/h + 1.444)) for w/h of 1 or more and
-L' = (mu0 / 2 pi) ln(8h/w + w/4h) below. The height h is the dielectric gap between the two
-metals plus one skin depth (0.39 um at 50 GHz) for their internal inductance. The bus and the
-first part of each finger run over the Metal2 plane (h = 9.13 um), and the rest of the finger
-over Metal1. Two bars side by side take (mu0 / 2 pi) ln(D^2 / (r1 r2)), with D the distance
-between their centres and r = 0.2235 (w + t) for each. The Metal5 strip returns through the
-emitter rail's Metal2 below it, and along the device the collector bar returns through the
-emitter rail beside it. There the current leaves the bar evenly, so that segment counts a
-third of its length. The block between its feed ends at the outer edge of its guard ring is
-left to the cap_rfcmim model, whose plate and feed inductance is 8.8 pH at 10 by 10 um with
-3 um feeds. Mutual inductance between rows is neglected.
+The estimate is a partial inductance sum (A. E. Ruehli, "Inductance calculations in a complex
+integrated circuit environment", IBM Journal of Research and Development, 1972). Every
+conductor is cut into straight bars of uniform current. The loop inductance is the sum, over
+every pair of bars, of their partial mutual inductance signed by the directions of their
+currents, with each bar's partial self inductance as the pair of a bar with itself. Bars at
+right angles do not couple. Parallel rectangular bars, and a bar with itself, take the exact
+closed form of C. Hoer and C. Love ("Exact inductance equations for rectangular conductors
+with applications to more complicated geometries", Journal of Research of the National
+Bureau of Standards, 1965). tests/test_loop.py checks it against Grover's formula for
+parallel filaments (F. W. Grover, "Inductance Calculations: Working Formulas and Tables",
+1946), for a long square bar at the geometric mean distance of a square from itself (0.44705
+of its side, from Grover's tables) and for two distant bars, and checks that it is symmetric.
 
-| branch | segment | conductors | length (um) | width (um) | L (pH) |
-|---|---|---|---|---|---|
-| middle | finger over the bus plane | TopMetal2 over Metal2 | 5.00 | 5.00 | 2.69 |
-| middle | finger to the block's feed | TopMetal2 over Metal1 | 1.65 | 5.00 | 0.92 |
-| middle | block to the collector stack | Metal5 above the emitter rail | 4.35 | 1.00 | 3.91 |
-| middle | along the device, a third | collector bar beside the emitter rail | 18.50 | 0.44 | 4.15 |
-| middle | total | | | | 11.67 |
-| outer | bus, port to the outer row | TopMetal2 over Metal2 | 21.20 | 5.00 | 11.41 |
-| outer | finger over the bus plane | TopMetal2 over Metal2 | 2.50 | 5.00 | 1.35 |
-| outer | finger to the block's feed | TopMetal2 over Metal1 | 1.65 | 5.00 | 0.92 |
-| outer | block to the collector stack | Metal5 above the emitter rail | 4.35 | 1.00 | 3.91 |
-| outer | along the device, a third | collector bar beside the emitter rail | 18.50 | 0.44 | 4.15 |
-| outer | total | | | | 21.74 |
-| both | port to its vss label | TopMetal2 over Metal2 | 2.00 | 5.00 | 1.08 |
+The drawing is taken into bars as follows.
 
-The three rows are alike and carry a third of the arm current each, so the arm's loop is
-(L_middle + 2 L_outer) / 9 plus the piece between the port and its vss label, 7.2 pH. The
-arms are mirror images and have the same loop. This is the inductance in series with the
-whole arm (lloop_tx, lloop_rx in spice/portis.sp). A single row sees 11.7 pH (middle) or
-21.7 pH (outer) besides its block, about 20 and 31 pH with the block's own. The lower plane
-makes the outer rows' loops longer than in the first cut (15.5 pH besides the block).
+- The block size and feed, the bus width, the row pitch and the places of the blocks and
+  devices are read from the top-level variables of layout/portis_core.tcl. The offsets within
+  a row, the landing pads and the via cut groups are those Magic writes to the GDS, and the
+  emitter fingers of the npn13G2 PCell are 1.85 um apart.
+- Layer heights come from the kit's cross-section script
+  (libs.tech/klayout/tech/xsect/sg13g2_for_EM.xs), and the sheet resistances of Metal1 and
+  Metal2 from its interconnect file (libs.tech/parasitics/itf/sg13g2_typ.itf).
+- The vss plane under the bus is no wider than the bus on Metal2 (5 um) and 8.25 um wide on
+  Metal1, so it is taken as two bars and not as a ground plane. The current divides between
+  them as their sheet conductance does (0.431 of it in Metal2).
+- A via stack runs from the middle of its lowest metal to the middle of its highest, as a bar
+  of the landing pad's size through each metal and a bar of the cut group's outline through
+  each via layer.
+- Every emitter finger takes a tenth of the current, so the current in the collector bar and
+  in the emitter rail along the device falls by a tenth at each finger.
+- The three rows carry a third of the arm current each.
+
+| layer | bottom (um) | top (um) |
+|---|---|---|
+| Metal1 | 1.04 | 1.46 |
+| Metal2 | 2.00 | 2.49 |
+| Metal3 | 3.03 | 3.52 |
+| Metal4 | 4.06 | 4.55 |
+| Metal5 | 5.09 | 5.58 |
+| TopMetal1 | 6.43 | 8.43 |
+| TopMetal2 | 11.23 | 14.23 |
+
+The block's own inductance is in the simulation, where every block is the kit's cap_rfcmim
+(libs.tech/ngspice/models/capacitors_mod.lib). Its series branch is Lskin in parallel with
+Rskin, then Lmim = lplate + lfeed - lskin, then Lfeed = lfeed, which is lplate + 2 lfeed at
+low frequency. With sizes in um, the card gives lplate = 0.353158 l + 0.485684 l/w,
+lfeed = 6.03468 + 0.0814268 w - 0.821243 ln(wfeed) / ln(1.55) and lskin = 1.18545 +
+0.0695462 l (all in pH), and rskin = 0.154618 + 0.00702016 l ohm. At w = l = 10 um and
+wfeed = 3 um these are 4.02 pH, 4.79 pH, 1.88 pH and 0.225 ohm, so the block has 13.6 pH at
+low frequency and 12.0 pH at 50 GHz, where most of the skin branch's current flows in Rskin.
+The block's own loop is therefore left out of lloop. Its plates, feeds and guard ring are
+still drawn as bars, with half the return current round each side of the ring, because they
+couple to the wiring of their own row and to the other rows, which the model does not hold.
+From these bars alone the block's own loop comes to 14.3 pH, close to the card's 13.6 pH.
+
+Each figure below is a segment's share of the loop, that is its partial self inductance plus
+its partial mutual inductance with every other bar of the same loop. In the arm column every
+bar of all three rows counts, each row carrying a third of the current. The upper row's loop
+is larger than the lower row's because the vss label sits 2 um below the port.
+
+| segment | length, upper row (um) | partial self, upper row (pH) | in the middle row (pH) | in the upper row (pH) | in the lower row (pH) | in the arm (pH) |
+|---|---|---|---|---|---|---|
+| port to the bus centre (TopMetal2) | 1.50 | 0.14 | 0.33 | 0.12 | 0.13 | 0.19 |
+| bus (TopMetal2) | 21.20 | 9.59 | | 6.26 | 6.53 | 1.23 |
+| finger (TopMetal2) | 5.65 | 1.33 | 1.56 | 1.41 | 1.40 | 0.54 |
+| TopVia2 drop | 5.30 | 1.60 | 1.52 | 1.71 | 1.70 | 0.58 |
+| block, coupling only | | 14.28 | 0.45 | -0.19 | -0.12 | 0.63 |
+| Metal5 link | 4.35 | 2.05 | 2.01 | 2.01 | 2.01 | 0.66 |
+| collector stack (Via1 to Via4) | 4.09 | 1.54 | 1.68 | 1.70 | 1.69 | 0.64 |
+| collector bar (Metal1) | 16.65 | 4.10 | 2.07 | 2.07 | 2.07 | 0.67 |
+| emitter rail along the device (Metal2) | 16.65 | 3.22 | 1.30 | 1.30 | 1.30 | 0.45 |
+| emitter rail to the ring (Metal2) | 5.05 | 2.23 | 1.42 | 1.42 | 1.42 | 0.50 |
+| emitter via (Via1) | 1.00 | 0.18 | 0.28 | 0.28 | 0.28 | 0.11 |
+| plane under the finger (Metal1) | 5.15 | 1.47 | 1.26 | 1.12 | 1.13 | 0.46 |
+| plane under the bus, Metal2 | 23.20 | 2.33 | 0.09 | 2.74 | 2.05 | 0.56 |
+| plane under the bus, Metal1 | 23.20 | 3.44 | 0.06 | 3.10 | 2.26 | 0.67 |
+| plane to the vss stack (Metal2) | 1.50 | 0.20 | 0.29 | 0.19 | 0.19 | 0.22 |
+| vss stack (Via2 to TopVia1) | 5.18 | 2.56 | 2.11 | 2.34 | 2.32 | 2.26 |
+| total | | | 16.44 | 27.60 | 26.35 | 10.36 |
+
+| rows (pH) | lower | middle | upper |
+|---|---|---|---|
+| lower | 26.35 | 4.64 | 1.51 |
+| middle | 4.64 | 16.44 | 5.26 |
+| upper | 1.51 | 5.26 | 27.60 |
+
+The arm's loop is the sum of the nine entries divided by 9, 10.4 pH. The rx arm is the mirror
+image of the tx arm, and the script computes it again from the mirrored bars, also 10.4 pH.
+A single row sees 16.4 pH (middle) or 26.4 to 27.6 pH (outer) besides its block, and 28.4 and
+38.3 to 39.6 pH with the block's own 12.0 pH.
+
+The coupling between rows adds 2.5 pH to the arm. Neighbouring rows share 4.6 and 5.3 pH, and
+the outer rows 1.5 pH. The guard rings of neighbouring blocks touch, and without the blocks'
+bars these mutuals would be 2.8, 3.5 and 1.4 pH. The via stacks make 5.6 pH of the middle
+row's loop. The vss stack, whose single TopVia1 carries the whole arm current, is the largest
+single segment of the arm, 2.3 pH.
+
+The figure is a low-frequency partial inductance, with uniform current in each bar. At 50 GHz
+the current in the bus and the plane crowds towards their facing surfaces (the skin depth in
+TopMetal2 is about 0.4 um), which lowers the bus, finger and plane terms a little. Note also
+that the TopVia2 pair lands 1.5 um inside the block's TopMetal1 feed, whose whole length the
+cap_rfcmim model counts.
+
+The sign-off figures and the idle arm records in this document were run with the earlier
+estimate of 7.2 pH. It took each strip as a microstrip over an infinite plane and the block's
+model as lplate + lfeed (8.8 pH), and left out the via stacks and the coupling between rows.
 
 ## Verification
 
