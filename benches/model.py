@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Model bench of PORTIS: block runs of the core and the steering stage at the corner, the real-number
-model (model/portis_model.sv) on their figures, and the transistors of the whole circuit beside it."""
+"""Model bench of PORTIS: block runs of the lines, the core and the steering stage at the corner, the
+real-number model (model/portis_model.sv) on their figures, and the transistors of the whole circuit beside it."""
 
+import cmath
+import math
 import os
 import re
 import subprocess
@@ -9,8 +11,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import (FREQUENCY, SELECTED, STATES, FigureError, at, feed_constants, loss_db, printed,  # noqa: E402
-                     read_table, resample, series_fit, settle_time, sparam_figures, spice_number, tone_amplitude)
+from figures import (FREQUENCY, SELECTED, STATES, FigureError, at, crossing, loss_db, printed, read_table,  # noqa: E402
+                     resample, series_fit, settle_time, sparam_figures, spice_number, tone_amplitude)
 from netlist import arm_devices  # noqa: E402
 from simulation import simulate  # noqa: E402
 
@@ -21,9 +23,17 @@ BAND = (42e9, 58e9)
 # biased and idle arm port in each state: sel = 0 biases rx and routes to tx
 BIASED = {0: "rx", 1: "tx"}
 IDLE = {0: "tx", 1: "rx"}
-FEED_STEP = 10e-12
-SEL_EDGES = (2e-9, 22e-9)
-FEED_STOP = 42e-9
+# feed runs at full scale: the step limit, and the time from each sel edge to the next; both stretch
+# by 15/code, since fewer array units charge the same feed. Every code is written on one grid.
+FEED_STEP = 20e-12
+FEED_GRID = 5e-12
+FEED_WINDOW = 5e-9
+FEED_LEAD = 1e-9
+SEL_EDGE = 0.2e-9
+FEED_LOW = 0.3
+# a feed that still moves by more than this share of its swing over the last fifth of its window
+# has not settled, and its window is too short
+FEED_DRIFT = 0.01
 TONE_STEP = 0.5e-12
 TONE_PRINT = 10e-12
 # the idle collector's peak Vce then reaches about 1.9 V, just past BVceo, where the clamp is read
@@ -32,6 +42,8 @@ TONE_RAMP = 0.2e-9
 TONE_STOP = 0.8e-9
 TONE_FIT = 0.3e-9
 BASE = "@q.{path}.qnpn13g2[ib]"
+# lines matrix, ports ant, tx, rx
+ADMITTANCES = [f"y_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
 
 CONTROL = """\
 .include {header}
@@ -79,6 +91,18 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 """
 
 
+LINES = """\
+.include {header}
+.include {netlist}
+xlines ant tx rx 0 portis_lines
+
+* ports
+vant ant 0 dc 0 ac 1 portnum 1 z0 50
+vtx tx 0 dc 0 ac 0 portnum 2 z0 50
+vrx rx 0 dc 0 ac 0 portnum 3 z0 50
+"""
+
+
 def set_code(code):
     return [f"alterparam set{bit}={(code >> bit) & 1}" for bit in range(4)]
 
@@ -97,6 +121,39 @@ def loop_inductance(root):
             raise FigureError(f"spice/portis.sp has no lloop_{arm}")
         found[arm] = spice_number(match.group(1))
     return found
+
+
+def lines_network(path):
+    """Admittance matrix of the lines at each frequency of a wrdata file of y_1_1 to y_3_3 (ports ant, tx, rx),
+    as rows of complex numbers; the sweep must hold 50 GHz and cover the band."""
+    table = read_table(path)
+    for name in ADMITTANCES:
+        if name not in table:
+            raise FigureError(f"{path}: {name} is missing")
+        if not all(isinstance(value, complex) for value in table[name]):
+            raise FigureError(f"{path}: {name} is not complex")
+    scale = table["scale"]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise FigureError(f"{path}: the frequencies do not rise")
+    if not any(abs(frequency - FREQUENCY) <= 1e-6 * FREQUENCY for frequency in scale):
+        raise FigureError(f"{path}: no point at {FREQUENCY:g} Hz")
+    if scale[0] > BAND[0] * (1 + 1e-6) or scale[-1] < BAND[1] * (1 - 1e-6):
+        raise FigureError(f"{path}: the sweep does not cover {BAND[0]:g} to {BAND[1]:g} Hz")
+    network = {}
+    for index, frequency in enumerate(scale):
+        matrix = [[table[f"y_{row}_{column}"][index] for column in (1, 2, 3)] for row in (1, 2, 3)]
+        if not all(cmath.isfinite(value) for row in matrix for value in row):
+            raise FigureError(f"{path}: no finite matrix at {frequency:g} Hz")
+        network[frequency] = matrix
+    return network
+
+
+def lines_block(folder, fields):
+    """The lines alone, whatever their inside, as a three-port at the band points."""
+    control = ["set wr_singlescale", "set wr_vecnames", f"sp lin {BAND_POINTS} {BAND[0]:g} {BAND[1]:g}",
+               f"wrdata lines.txt {' '.join(ADMITTANCES)}"]
+    simulate(folder, "lines", deck("PORTIS model bench: lines network", LINES, control, **fields))
+    return lines_network(folder / "lines.txt")
 
 
 def arm_blocks(folder, fields, devices):
@@ -129,33 +186,93 @@ def arm_blocks(folder, fields, devices):
     return params
 
 
-def sel_steps(vdd):
-    rise, fall = SEL_EDGES
-    return f"pwl(0 0 {rise:g} 0 {rise + 0.2e-9:g} {vdd:g} {fall:g} {vdd:g} {fall + 0.2e-9:g} 0)"
-
-
-def sel_edges(folder, name, title, template, ports, feeds, fields, vdd, step):
-    """Transient of both sel edges at full-scale code: sel and the two feeds, on a uniform grid of the step."""
+def sel_runs(folder, name, title, template, ports, feeds, fields, vdd, step, codes):
+    """Both sel edges at each code, one transient a code with window and step limit stretched by 15/code: sel
+    and the feeds on the grid, by code."""
     probes = " ".join(["v(sel)"] + [f"v({feed})" for feed in feeds])
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {step:g} {FEED_STOP:g} 0 {step:g}",
-               f"linearize {probes}", f"wrdata {name}.txt {probes}"]
-    simulate(folder, name, deck(title, template, control, sel_source=sel_steps(vdd), ports=ports, **fields))
-    table = read_table(folder / f"{name}.txt")
-    return table["scale"], table["v(sel)"], *(table[f"v({feed})"] for feed in feeds)
+    sel = (f"pwl(0 0 {FEED_LEAD:g} 0 {FEED_LEAD + SEL_EDGE:g} {vdd:g} {{{FEED_LEAD:g} + window}} {vdd:g} "
+           f"{{{FEED_LEAD + SEL_EDGE:g} + window}} 0)")
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        stretch = 15 / code
+        control += [*set_code(code), f"alterparam window={FEED_WINDOW * stretch:g}", "reset",
+                    f"tran {FEED_GRID:g} {FEED_LEAD + 2 * FEED_WINDOW * stretch:g} 0 {step * stretch:g}",
+                    f"linearize {probes}", f"wrdata {name}_code{code}.txt {probes}", "destroy all"]
+    simulate(folder, name, deck(title, template, control, sel_source=sel,
+                                ports=f".param window={FEED_WINDOW:g}\n{ports}", **fields))
+    waves = {}
+    for code in codes:
+        table = read_table(folder / f"{name}_code{code}.txt")
+        waves[code] = (table["scale"], table["v(sel)"], *(table[f"v({feed})"] for feed in feeds))
+    return waves
+
+
+def last_crossing(time, values, level, start, stop, rising):
+    """Time of the last crossing of level between index start and stop, interpolated: from then on the values
+    stay past it."""
+    for index in range(stop - 1, max(start, 1) - 1, -1):
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (after - before)
+    raise FigureError(f"no crossing of {level:g} after {time[start]:g} s")
+
+
+def exponential(time, feed, start, stop, cross, up, share):
+    """Delay from the sel crossing and time constant of an exponential through the first crossing of 10% of
+    the feed's swing and the last crossing of the given share of it."""
+    first, last = feed[start - 1], feed[stop - 1]
+    if not 0.1 < share < 1:
+        raise FigureError(f"a share of {share:g} of the feed's swing lies outside the fit")
+    ten = crossing(time, feed, first + 0.1 * (last - first), start, stop, up)
+    late = last_crossing(time, feed, first + share * (last - first), start, stop, up)
+    tau = (late - ten) / (math.log(1 / (1 - share)) - math.log(1 / 0.9))
+    return ten - cross - tau * math.log(1 / 0.9), tau
+
+
+def feed_fit(time, sel, tx_feed, rx_feed, threshold):
+    """Delay and time constant of the feed that turns on and of the feed that turns off after each sel edge,
+    and the level that the feed turning on reaches. Each feed is an exponential through its 10% point and
+    the point at which settling is judged: 90% of the swing on, FEED_LOW off. One dict per edge, with the
+    sense of the edge."""
+    edges = [index for index in range(1, len(time)) if (sel[index - 1] - threshold) * (sel[index] - threshold) < 0]
+    if not edges:
+        raise FigureError("sel never crosses its threshold")
+    bounds = edges + [len(time)]
+    found = []
+    for start, stop in zip(bounds, bounds[1:]):
+        rising = sel[start] > threshold
+        cross = crossing(time, sel, threshold, start, stop, rising)
+        # sel high biases the tx arm
+        on, off = (tx_feed, rx_feed) if rising else (rx_feed, tx_feed)
+        edge = {"sel_rising": rising}
+        for name, feed, up in (("on", on, True), ("off", off, False)):
+            first, last = feed[start - 1], feed[stop - 1]
+            if (last > first) != up or abs(last - first) < 1e-3:
+                raise FigureError(f"the {name} feed does not move after the edge at {cross:g} s")
+            if abs(last - feed[start + 4 * (stop - start) // 5]) > FEED_DRIFT * abs(last - first):
+                raise FigureError(f"the {name} feed has not settled by {time[stop - 1]:g} s")
+        edge["delay_on"], edge["tau_on"] = exponential(time, on, start, stop, cross, True, 0.9)
+        share = (off[start - 1] - FEED_LOW) / (off[start - 1] - off[stop - 1])
+        edge["delay_off"], edge["tau_off"] = exponential(time, off, start, stop, cross, False, share)
+        edge["level_on"] = on[stop - 1]
+        found.append(edge)
+    return found
 
 
 def feed_steps(folder, fields, vdd, step):
-    """Both feeds of the steering stage and core after a sel edge each way, full-scale code."""
-    waves = sel_edges(folder, f"feed_{step * 1e12:g}ps", "PORTIS model bench: feed time constants", BLOCKS,
-                      "* arm ports\nrtx tx 0 50\nrrx rx 0 50", ("ftx", "frx"), fields, vdd, step)
+    """Both feeds of the steering stage and core after a sel edge each way, at every code."""
+    waves = sel_runs(folder, f"feed_{step * 1e12:g}ps", "PORTIS model bench: feeds at each code", BLOCKS,
+                     "* arm ports\nrtx tx 0 50\nrrx rx 0 50", ("ftx", "frx"), fields, vdd, step, CODES)
     params = {}
-    for edge in feed_constants(*waves, vdd / 2):
-        state = 1 if edge["sel_rising"] else 0
-        for name in ("delay_on", "tau_on", "delay_off", "tau_off"):
-            params[(name, state, 0)] = edge[name]
-        params[("v_feed", state, 0)] = edge["level_on"]
-    if len({key[1] for key in params}) != 2:
-        raise FigureError("the feed run holds no edge in one of the states")
+    for code, wave in waves.items():
+        edges = feed_fit(*wave, vdd / 2)
+        if sorted(edge["sel_rising"] for edge in edges) != [False, True]:
+            raise FigureError(f"the feed run at code {code} holds {len(edges)} edges, not one each way")
+        for edge in edges:
+            state = 1 if edge["sel_rising"] else 0
+            for name in ("delay_on", "tau_on", "delay_off", "tau_off"):
+                params[(name, state, code)] = edge[name]
+            params[("v_feed", state, code)] = edge["level_on"]
     return params
 
 
@@ -217,23 +334,45 @@ def transistors(folder, fields, vdd):
     return figures
 
 
-def whole_settle(folder, fields, vdd, step):
-    waves = sel_edges(folder, f"whole_settle_{step * 1e12:g}ps", "PORTIS model bench: whole circuit settling", WHOLE,
-                      "* rf ports\nrant ant 0 50\nrtx tx 0 50\nrrx rx 0 50", ("xdut.ftx", "xdut.frx"), fields, vdd, step)
-    return settle_time(*waves, vdd / 2)
+def whole_settle(folder, fields, vdd, step, codes):
+    waves = sel_runs(folder, f"whole_settle_{step * 1e12:g}ps", "PORTIS model bench: whole circuit settling", WHOLE,
+                     "* rf ports\nrant ant 0 50\nrtx tx 0 50\nrrx rx 0 50", ("xdut.ftx", "xdut.frx"), fields, vdd,
+                     step, codes)
+    return {code: settle_time(*wave, vdd / 2) for code, wave in waves.items()}
 
 
-def run_model(folder, root, params):
-    lines = [f"{name} {state} {code} {value:.9g}" for (name, state, code), value in sorted(params.items())]
-    (folder / "model_params.txt").write_text("\n".join(lines) + "\n")
+def write_lines(path, network):
+    rows = []
+    for frequency, matrix in sorted(network.items()):
+        for row in range(3):
+            for column in range(3):
+                value = matrix[row][column]
+                rows.append(f"{frequency:.9g} {row + 1} {column + 1} {value.real:.9g} {value.imag:.9g}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_params(path, params):
+    lines = [f"{key} {state} {code} {value:.9g}" for (key, state, code), value in sorted(params.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder, root, params, network, name="model"):
+    """The model on the block figures and the lines network; returns its log."""
+    write_params(folder / f"{name}_params.txt", params)
+    write_lines(folder / f"{name}_lines.txt", network)
+    return model_log(folder, root, name)
+
+
+def model_log(folder, root, name):
+    """The model on name_params.txt and name_lines.txt in folder."""
     build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "portis_model.vvp"), str(root / "model" / "portis_model.sv")],
                            capture_output=True, text=True, timeout=300)
     if build.returncode != 0:
         raise FigureError(f"iverilog failed: {(build.stdout + build.stderr).strip()[:300]}")
-    done = subprocess.run(["vvp", "-N", str(folder / "portis_model.vvp"), "+params=model_params.txt"], cwd=folder,
-                          capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["vvp", "-N", str(folder / "portis_model.vvp"), f"+params={name}_params.txt",
+                           f"+lines={name}_lines.txt"], cwd=folder, capture_output=True, text=True, timeout=300)
     log = done.stdout + done.stderr
-    (folder / "model.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR|VVP ERROR)", log):
         raise FigureError(f"the model failed: {log.strip()[-300:]}")
     return log
@@ -252,20 +391,25 @@ def main():
     params = arm_blocks(folder, fields, devices)
     loops = loop_inductance(root)
     params[("l_loop", 0, 0)], params[("l_loop", 1, 0)] = loops["tx"], loops["rx"]
-    params.update(feed_steps(folder, fields, vdd, FEED_STEP))
+    network = lines_block(folder, fields)
+    feeds = feed_steps(folder, fields, vdd, FEED_STEP)
     half = feed_steps(folder, fields, vdd, FEED_STEP / 2)
+    params.update(feeds)
     power = clamp(folder, fields, devices, TONE_STEP)
     power_half = clamp(folder, fields, devices, TONE_STEP / 2)
     params.update({key: value for key, value in power.items() if key[0] in ("v_clamp", "swing_ratio")})
 
     # model and transistors
-    model = run_model(folder, root, params)
+    model = run_model(folder, root, params, network)
+    model_half = run_model(folder, root, {**params, **half}, network, "model_half_step")
     whole = transistors(folder, fields, vdd)
-    settle = whole_settle(folder, fields, vdd, FEED_STEP)
-    settle_half = whole_settle(folder, fields, vdd, FEED_STEP / 2)
+    settle = whole_settle(folder, fields, vdd, FEED_STEP, (15, 1))
+    settle_half = whole_settle(folder, fields, vdd, FEED_STEP / 2, (15, 1))
 
     errors = [abs(printed(model, f"il_sel{state}_code15_db") - whole[f"il_sel{state}_code15_db"]) for state in STATES]
     errors_code1 = [abs(printed(model, f"il_sel{state}_code1_db") - whole[f"il_sel{state}_code1_db"]) for state in STATES]
+    step_change = [abs(printed(model_half, f"settle_code{code}_ns") / printed(model, f"settle_code{code}_ns") - 1)
+                   for code in CODES]
     figures = {
         "il_error_db": max(errors),
         "il_error_code1_db": max(errors_code1),
@@ -277,17 +421,22 @@ def main():
         "model_rl_db": printed(model, "rl_db"),
         "transistor_rl_db": whole["rl_db"],
         "model_settle_ns": printed(model, "settle_code15_ns"),
-        "transistor_settle_ns": settle * 1e9,
-        "transistor_settle_half_step_ns": settle_half * 1e9,
+        "model_settle_half_step_ns": printed(model_half, "settle_code15_ns"),
+        "model_settle_step_change_pct": max(step_change) * 100,
+        "transistor_settle_ns": settle[15] * 1e9,
+        "transistor_settle_half_step_ns": settle_half[15] * 1e9,
+        "transistor_settle_code1_ns": settle[1] * 1e9,
+        "transistor_settle_code1_half_step_ns": settle_half[1] * 1e9,
         "model_pbv_min_dbm": printed(model, "pbv_min_dbm"),
         "model_pbv_target_dbm": printed(model, "pbv_target_dbm"),
         "clamp_v": max(power[("v_clamp", state, 0)] for state in STATES),
         "clamp_half_step_v": max(power_half[("v_clamp", state, 0)] for state in STATES),
         "swing_ratio": max(power[("swing_ratio", state, 0)] for state in STATES),
         "clamp_peak_vce_v": max(power[("peak_vce", state, 0)] for state in STATES),
-        "tau_on_ns": max(params[("tau_on", state, 0)] for state in STATES) * 1e9,
-        "tau_on_half_step_ns": max(half[("tau_on", state, 0)] for state in STATES) * 1e9,
-        "tau_off_ns": max(params[("tau_off", state, 0)] for state in STATES) * 1e9,
+        "tau_on_ns": max(feeds[("tau_on", state, 15)] for state in STATES) * 1e9,
+        "tau_on_half_step_ns": max(half[("tau_on", state, 15)] for state in STATES) * 1e9,
+        "tau_on_code1_ns": max(feeds[("tau_on", state, 1)] for state in STATES) * 1e9,
+        "tau_off_ns": max(feeds[("tau_off", state, 15)] for state in STATES) * 1e9,
         "ron_fs_ohm": max(params[("r_on", state, 15)] for state in STATES),
         "ib_fs_ua": min(params[("ib", state, 15)] for state in STATES) * 1e6,
     }

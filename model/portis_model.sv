@@ -1,6 +1,5 @@
 // complex numbers as two packed doubles, since Icarus has no unpacked structs
 typedef logic [127:0] complex_t;
-typedef logic [511:0] abcd_t;
 typedef logic [383:0] sparam_t;
 
 function automatic complex_t cx(input real re, input real im);
@@ -37,58 +36,15 @@ function automatic real cabs(input complex_t a);
     return $sqrt(re(a) * re(a) + im(a) * im(a));
 endfunction
 
-function automatic complex_t parallel(input complex_t a, input complex_t b);
-    return cdiv(cmul(a, b), cadd(a, b));
-endfunction
-
 function automatic real db(input real magnitude);
     return 20.0 * $log10(magnitude);
-endfunction
-
-// two-port chain matrices {A, B, C, D}
-function automatic abcd_t series(input complex_t z);
-    return {cx(1, 0), z, cx(0, 0), cx(1, 0)};
-endfunction
-
-function automatic abcd_t shunt(input complex_t y);
-    return {cx(1, 0), cx(0, 0), y, cx(1, 0)};
-endfunction
-
-function automatic abcd_t cascade(input abcd_t m, input abcd_t n);
-    complex_t a, b, c, d, e, f, g, h;
-    {a, b, c, d} = m;
-    {e, f, g, h} = n;
-    return {cadd(cmul(a, e), cmul(b, g)), cadd(cmul(a, f), cmul(b, h)),
-            cadd(cmul(c, e), cmul(d, g)), cadd(cmul(c, f), cmul(d, h))};
-endfunction
-
-// impedance into a two-port loaded with z
-function automatic complex_t input_impedance(input abcd_t m, input complex_t z);
-    complex_t a, b, c, d;
-    {a, b, c, d} = m;
-    return cdiv(cadd(cmul(a, z), b), cadd(cmul(c, z), d));
-endfunction
-
-// output over input voltage of a two-port loaded with z
-function automatic complex_t voltage_ratio(input abcd_t m, input complex_t z);
-    complex_t a, b, c, d;
-    {a, b, c, d} = m;
-    return cdiv(z, cadd(cmul(a, z), b));
 endfunction
 
 module portis_model;
 
     localparam real PI = 3.141592653589793;
-
-    // thin-film line, one pi section per quarter wave at f0
     localparam real Z0 = 50.0;
     localparam real F0 = 50e9;
-    localparam real Q = 20.0;
-    localparam real L_LINE = Z0 / (2 * PI * F0);
-    localparam real C_LINE = 1.0 / (2 * PI * F0 * Z0);
-    localparam real R_LINE = 2 * PI * F0 * L_LINE / Q;
-    // the idle arm takes the whole throw-end capacitance of the section
-    localparam real C_THROW = 0.0;
 
     // npn13G2 breakdown from the kit's process specification
     localparam real BVCEO_MIN = 1.4;
@@ -99,6 +55,7 @@ module portis_model;
     localparam int BAND_POINTS = 17;
     localparam real FEED_LOW = 0.3;
     localparam real SETTLED = 0.1;
+    localparam int LINE_POINTS = 64;
 
     // block figures; state 0 biases the rx arm (route to tx), state 1 the tx arm
     // biased arm: base current and resistance at each code, block and device reactance as series L and C
@@ -112,15 +69,20 @@ module portis_model;
     real c_off [0:1];
     // drawn loop of the tx (0) and rx (1) arm, estimated from the layout
     real l_loop [0:1];
-    // feed time constants after a sel edge into the state
-    real delay_on [0:1];
-    real tau_on [0:1];
-    real delay_off [0:1];
-    real tau_off [0:1];
-    real v_feed [0:1];
+    // feeds after a sel edge into the state, at each code
+    real delay_on [0:31];
+    real tau_on [0:31];
+    real delay_off [0:31];
+    real tau_off [0:31];
+    real v_feed [0:31];
     // idle arm under a large tone: collector clamp and collector over port swing
     real v_clamp [0:1];
     real swing_ratio [0:1];
+    // lines network: port admittance matrix at each frequency, ports ant, tx, rx
+    real line_frequency [0:LINE_POINTS-1];
+    complex_t line_y [0:9*LINE_POINTS-1];
+    bit line_given [0:9*LINE_POINTS-1];
+    int line_points;
 
     function automatic int slot(input int state, input int code);
         return state * 16 + code;
@@ -167,34 +129,57 @@ module portis_model;
         return cadd(series_rlc(r_off[state], l_off[state], c_off[state], frequency), cx(0, 2 * PI * frequency * l_loop[state]));
     endfunction
 
-    function automatic abcd_t line(input real frequency);
-        real w;
-        w = 2 * PI * frequency;
-        return cascade(cascade(shunt(cx(0, w * C_LINE)), series(cx(R_LINE, w * L_LINE))), shunt(cx(0, w * C_THROW)));
+    function automatic int line_point(input real frequency);
+        int point;
+        for (point = 0; point < line_points; point++)
+            if ($abs(line_frequency[point] - frequency) <= 1e-6 * frequency)
+                return point;
+        return -1;
+    endfunction
+
+    // one element of I + Z0 Y, where Y is the lines' matrix with the arm admittances added at tx and rx
+    function automatic complex_t terminated(input int point, input int row, input int column,
+                                            input complex_t arm_tx, input complex_t arm_rx);
+        complex_t element;
+        element = cmul(cx(Z0, 0), line_y[9 * point + 3 * row + column]);
+        if (row == column)
+            element = cadd(element, cx(1, 0));
+        if (row == column && row == 1)
+            element = cadd(element, cdiv(cx(Z0, 0), arm_tx));
+        if (row == column && row == 2)
+            element = cadd(element, cdiv(cx(Z0, 0), arm_rx));
+        return element;
     endfunction
 
     // s-parameters from ant (port 1) to tx (port 2) and rx (port 3), all ports at Z0
     function automatic sparam_t network(input int state, input int code, input real frequency);
-        complex_t s11, s21, s31, load_tx, load_rx, into_tx, into_rx, into_ant, ant;
-        abcd_t section;
-        section = line(frequency);
+        complex_t arm_tx, arm_rx, m00, m01, m02, m10, m11, m12, m20, m21, m22, c0, c1, c2, det, two;
+        int point;
+        point = line_point(frequency);
         if (state == 0) begin
-            load_tx = parallel(idle_arm(state, frequency), cx(Z0, 0));
-            load_rx = parallel(biased_arm(state, code, frequency), cx(Z0, 0));
+            arm_tx = idle_arm(state, frequency);
+            arm_rx = biased_arm(state, code, frequency);
         end else begin
-            load_tx = parallel(biased_arm(state, code, frequency), cx(Z0, 0));
-            load_rx = parallel(idle_arm(state, frequency), cx(Z0, 0));
+            arm_tx = biased_arm(state, code, frequency);
+            arm_rx = idle_arm(state, frequency);
         end
-        into_tx = input_impedance(section, load_tx);
-        into_rx = input_impedance(section, load_rx);
-        into_ant = parallel(into_tx, into_rx);
-        s11 = cdiv(csub(into_ant, cx(Z0, 0)), cadd(into_ant, cx(Z0, 0)));
-        // port voltage twice over the source's open-circuit voltage
-        ant = cdiv(cx(2 * Z0, 0), cadd(into_ant, cx(Z0, 0)));
-        ant = cdiv(cmul(ant, into_ant), cx(Z0, 0));
-        s21 = cmul(ant, voltage_ratio(section, load_tx));
-        s31 = cmul(ant, voltage_ratio(section, load_rx));
-        return {s11, s21, s31};
+        m00 = terminated(point, 0, 0, arm_tx, arm_rx);
+        m01 = terminated(point, 0, 1, arm_tx, arm_rx);
+        m02 = terminated(point, 0, 2, arm_tx, arm_rx);
+        m10 = terminated(point, 1, 0, arm_tx, arm_rx);
+        m11 = terminated(point, 1, 1, arm_tx, arm_rx);
+        m12 = terminated(point, 1, 2, arm_tx, arm_rx);
+        m20 = terminated(point, 2, 0, arm_tx, arm_rx);
+        m21 = terminated(point, 2, 1, arm_tx, arm_rx);
+        m22 = terminated(point, 2, 2, arm_tx, arm_rx);
+
+        // with 2 V behind Z0 at ant, (I + Z0 Y) v = (2, 0, 0), solved by cofactors of the first row
+        c0 = csub(cmul(m11, m22), cmul(m12, m21));
+        c1 = csub(cmul(m12, m20), cmul(m10, m22));
+        c2 = csub(cmul(m10, m21), cmul(m11, m20));
+        det = cadd(cadd(cmul(m00, c0), cmul(m01, c1)), cmul(m02, c2));
+        two = cx(2, 0);
+        return {csub(cdiv(cmul(two, c0), det), cx(1, 0)), cdiv(cmul(two, c1), det), cdiv(cmul(two, c2), det)};
     endfunction
 
     function automatic real insertion_loss(input int state, input int code);
@@ -209,26 +194,32 @@ module portis_model;
         return -db(cabs(state == 0 ? s31 : s21));
     endfunction
 
+    function automatic real band_frequency(input int point);
+        return BAND_LOW + point * (BAND_HIGH - BAND_LOW) / (BAND_POINTS - 1);
+    endfunction
+
     function automatic real return_loss(input int state, input int code);
         complex_t s11, s21, s31;
-        real worst, frequency;
+        real worst;
         int point;
         worst = 1e9;
         for (point = 0; point < BAND_POINTS; point++) begin
-            frequency = BAND_LOW + point * (BAND_HIGH - BAND_LOW) / (BAND_POINTS - 1);
-            {s11, s21, s31} = network(state, code, frequency);
+            {s11, s21, s31} = network(state, code, band_frequency(point));
             if (-db(cabs(s11)) < worst)
                 worst = -db(cabs(s11));
         end
         return worst;
     endfunction
 
-    // the newly biased feed charges through the array, whose drive scales with the base current;
-    // the newly idle feed is pulled below FEED_LOW
+    // the newly biased feed reaches 90% of its swing and the newly idle feed, which falls from the
+    // level that the other state held at this code, drops below FEED_LOW
     function automatic real settling(input int state, input int code);
         real rise, fall;
-        rise = delay_on[state] + tau_on[state] * ib[slot(state, 15)] / ib[slot(state, drive(code))] * $ln(1.0 / SETTLED);
-        fall = delay_off[state] + tau_off[state] * $ln(v_feed[1 - state] / FEED_LOW);
+        int on, off;
+        on = slot(state, drive(code));
+        off = slot(1 - state, drive(code));
+        rise = delay_on[on] + tau_on[on] * $ln(1.0 / SETTLED);
+        fall = delay_off[on] + tau_off[on] * $ln(v_feed[off] / FEED_LOW);
         return rise > fall ? rise : fall;
     endfunction
 
@@ -267,11 +258,11 @@ module portis_model;
             else if (name == "l_off") l_off[state] = value;
             else if (name == "c_off") c_off[state] = value;
             else if (name == "l_loop") l_loop[state] = value;
-            else if (name == "delay_on") delay_on[state] = value;
-            else if (name == "tau_on") tau_on[state] = value;
-            else if (name == "delay_off") delay_off[state] = value;
-            else if (name == "tau_off") tau_off[state] = value;
-            else if (name == "v_feed") v_feed[state] = value;
+            else if (name == "delay_on") delay_on[slot(state, code)] = value;
+            else if (name == "tau_on") tau_on[slot(state, code)] = value;
+            else if (name == "delay_off") delay_off[slot(state, code)] = value;
+            else if (name == "tau_off") tau_off[slot(state, code)] = value;
+            else if (name == "v_feed") v_feed[slot(state, code)] = value;
             else if (name == "v_clamp") v_clamp[state] = value;
             else if (name == "swing_ratio") swing_ratio[state] = value;
             else $fatal(1, "model: unknown parameter %s", name);
@@ -279,9 +270,47 @@ module portis_model;
         if (!$feof(fd))
             $fatal(1, "model: unreadable line after %0d parameters in %s", count, path);
         $fclose(fd);
-        // 15 codes and 14 single figures in each state
-        if (count != 2 * (2 * 15 + 13))
-            $fatal(1, "model: %0d parameters in %s, expected %0d", count, path, 2 * (2 * 15 + 13));
+        // 7 figures at each of 15 codes and 8 single figures in each state
+        if (count != 2 * (7 * 15 + 8))
+            $fatal(1, "model: %0d parameters in %s, expected %0d", count, path, 2 * (7 * 15 + 8));
+    endtask
+
+    // lines network: lines of frequency, row, column (1 to 3) and the admittance's real and imaginary part
+    task automatic load_lines(input string path);
+        int fd, row, column, count, point;
+        real frequency, real_part, imaginary_part;
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "model: cannot open %s", path);
+        count = 0;
+        line_points = 0;
+        while ($fscanf(fd, "%f %d %d %f %f", frequency, row, column, real_part, imaginary_part) == 5) begin
+            count++;
+            if (row < 1 || row > 3 || column < 1 || column > 3)
+                $fatal(1, "model: element %0d,%0d of the lines in %s", row, column, path);
+            point = line_point(frequency);
+            if (point < 0) begin
+                if (line_points == LINE_POINTS)
+                    $fatal(1, "model: more than %0d frequencies in %s", LINE_POINTS, path);
+                point = line_points;
+                line_frequency[point] = frequency;
+                line_points++;
+            end
+            if (line_given[9 * point + 3 * (row - 1) + column - 1])
+                $fatal(1, "model: element %0d,%0d at %g Hz twice in %s", row, column, frequency, path);
+            line_given[9 * point + 3 * (row - 1) + column - 1] = 1;
+            line_y[9 * point + 3 * (row - 1) + column - 1] = cx(real_part, imaginary_part);
+        end
+        if (!$feof(fd))
+            $fatal(1, "model: unreadable line after %0d elements in %s", count, path);
+        $fclose(fd);
+        if (count != 9 * line_points)
+            $fatal(1, "model: %0d elements at %0d frequencies in %s, expected 9 at each", count, line_points, path);
+        if (line_point(F0) < 0)
+            $fatal(1, "model: no %g Hz in %s", F0, path);
+        for (point = 0; point < BAND_POINTS; point++)
+            if (line_point(band_frequency(point)) < 0)
+                $fatal(1, "model: no %g Hz in %s", band_frequency(point), path);
     endtask
 
     initial begin
@@ -292,6 +321,9 @@ module portis_model;
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "model: no +params=FILE");
         load(path);
+        if (!$value$plusargs("lines=%s", path))
+            $fatal(1, "model: no +lines=FILE");
+        load_lines(path);
 
         for (code = 0; code <= 15; code++) begin
             worst_il = -1e9;
@@ -315,6 +347,7 @@ module portis_model;
         worst_target = 1e9;
         for (state = 0; state <= 1; state++) begin
             $display("il_sel%0d_db = %.6g", state, insertion_loss(state, 15));
+            $display("rl_sel%0d_db = %.6g", state, return_loss(state, 15));
             if (return_loss(state, 15) < worst_rl) worst_rl = return_loss(state, 15);
             if (breakdown_power(state, BVCEO_MIN) < worst_min) worst_min = breakdown_power(state, BVCEO_MIN);
             if (breakdown_power(state, BVCEO_TARGET) < worst_target) worst_target = breakdown_power(state, BVCEO_TARGET);

@@ -1,21 +1,18 @@
 # Real-number model
 
 The model (model/portis_model.sv) computes the S-parameters of the switch at each code and state
-from a handful of block figures, and from them insertion loss, isolation, return loss, switching
-settling and the breakdown-limited input power. It is plain SystemVerilog with real arithmetic and
-runs in Icarus. The replica and comparator of the trim search have a model of their own
+from block figures, and from them insertion loss, isolation, return loss, switching settling and
+the breakdown-limited input power. It is plain SystemVerilog with real arithmetic and runs in
+Icarus. The replica and comparator of the trim search have a model of their own
 (model/portis_sense.sv), which the logic's testbench wraps (doc/logic.md).
 
 ## Equations
 
-Each quarter-wave line is one pi section at f0 = 50 GHz with Z0 = 50 ohm: L = Z0 / (2 pi f0),
-C = 1 / (2 pi f0 Z0) at the junction end, and a series resistance of 2 pi f0 L / Q with Q = 20, so
-its chain matrix is
+The lines (portis_lines, with the junction section and both throw lines) enter as their port
+admittance matrix Y, 3 by 3 with the ports ant, tx and rx, at each of the 17 points from 42 to
+58 GHz. The model makes no assumption about what is inside them.
 
-    line = shunt(j w C) . series(R + j w L) . shunt(j w C_throw),   C_throw = 0
-
-The throw-end capacitor is zero because the idle arm takes the whole section's end capacitance
-(doc/rf.md). Each arm is a series R, L and C seen at its throw through the drawn loop Lloop:
+Each arm is a series R, L and C seen at its throw through the drawn loop Lloop:
 
     Z_biased(code) = R_on(Ib(code)) + j (w L_on - 1 / (w C_on)) + j w Lloop
     Z_idle         = R_off + j (w L_off - 1 / (w C_off)) + j w Lloop
@@ -25,25 +22,27 @@ between the block figures at codes 1 to 15. L_on and C_on are the DC blocks with
 devices' reactance, and R_off, L_off and C_off the idle arm, each fitted by least squares over
 42, 50 and 58 GHz. Code 0 is full scale, as the steering stage reads it.
 
-Each throw is loaded by its arm in parallel with its 50 ohm port. With the line's chain matrix
-(A, B, C, D) and the load Z_L, the branch input impedance is (A Z_L + B) / (C Z_L + D) and its
-voltage ratio Z_L / (A Z_L + B). The two branches meet in parallel at the antenna, so
+The arms are shunt elements at tx and rx, so their admittances add to the diagonal of Y. With
+every port at Z0 = 50 ohm and a source of 2 V behind Z0 at ant, the port voltages v solve
 
-    Z_ant = Z_in,tx || Z_in,rx
-    S11   = (Z_ant - Z0) / (Z_ant + Z0)
-    S21   = 2 Z_ant / (Z_ant + Z0) . Z_L,tx / (A Z_L,tx + B)       (S31 alike for rx)
+    (I + Z0 Y') v = (2, 0, 0),   Y' = Y + diag(0, 1 / Z_arm,tx, 1 / Z_arm,rx)
 
-Insertion loss and isolation are taken at 50 GHz, and return loss as the worst of 17 points from
-42 to 58 GHz.
+and S11 = v1 - 1, S21 = v2, S31 = v3. The model solves this by the cofactors of the first row.
+Insertion loss and isolation are taken at 50 GHz, and return loss as the worst of the 17 points.
 
 Settling after a sel edge is the later of the newly biased feed reaching 90% of its swing and the
-newly idle feed falling below 0.3 V, with each feed an exponential after a delay:
+newly idle feed falling below 0.3 V. Each feed is an exponential after a delay, with its own delay
+and time constant at every code and for each direction of the edge:
 
-    t_on(code) = delay_on + tau_on . Ib(15) / Ib(code) . ln 10
-    t_off      = delay_off + tau_off . ln(V_feed / 0.3 V)
+    t_on(code)  = delay_on(code) + tau_on(code) ln 10
+    t_off(code) = delay_off(code) + tau_off(code) ln(V_feed(code) / 0.3 V)
 
-The drive of the switch array, and with it the charging current of the feed, scales with the base
-current, so tau_on is scaled by Ib(15) / Ib(code).
+V_feed is the level from which the newly idle feed falls, which is the level that the other state
+holds at the same code. Each exponential is drawn through the first crossing of 10% of the feed's
+swing and the last crossing of the level at which settling is judged (90% of the swing for the
+feed that turns on, 0.3 V for the one that turns off). The model therefore reproduces the block
+run's own settling whatever the shape of the feed, whether it is charged by the array alone or
+pre-charged and then pulled back to the code's level.
 
 Power handling is set by the idle arm on the through path. Its collector swings about the charge
 of its DC block between -V_clamp, where the base-collector junction clamps, and 2 A - V_clamp,
@@ -61,60 +60,102 @@ breaking down, and the limit is this comparison of peak Vce with BVceo.
 ## Parameters from block runs
 
 The model bench (benches/model.py, bench model of signoff/portis.toml) runs at each corner on the
-netlists that the sign-off gives it, so the core is its extraction with the 7.2 pH loop estimate.
-Its block runs are:
+netlists that the sign-off gives it, so the core is its extraction with the loop estimate of
+spice/portis.sp. Its block runs are:
 
 | run | circuit | figures |
 |---|---|---|
+| lines | portis_lines alone, ports ant (1), tx (2) and rx (3) at 50 ohm, .sp at 17 points from 42 to 58 GHz | Y at each point |
 | arms | steering stage and core, code and sel through 1 kohm, .op and .sp at 42, 50 and 58 GHz at each code and state | Ib(code), R_on(code), L_on, C_on, R_off, L_off, C_off |
-| feeds | steering stage and core, sel stepped both ways with 200 ps edges, 10 ps step and again at 5 ps | delay_on, tau_on, delay_off, tau_off, V_feed |
+| feeds | steering stage and core, one transient at each code from 1 to 15 with sel stepped both ways (200 ps edges) | delay_on, tau_on, delay_off, tau_off and V_feed at each code |
 | clamp | steering stage and core, a 50 GHz tone of 3.2 V from 50 ohm into the idle arm's port (peak Vce near 1.9 V), 0.5 ps step and again at 0.25 ps | V_clamp, k |
 
-Lloop is read from spice/portis.sp (lloop_tx, lloop_rx). The bench then runs the whole circuit
-from its transistors in the same command: .sp from 42 to 58 GHz at full scale and at 50 GHz at
-code 1 in both states, and a transient of the sel edges at full scale at 10 ps and 5 ps for the
-settling. The model's figures are printed beside the transistors', and il_error_db, the larger
-difference in insertion loss of the two states at full scale, is the row model_agreement (at most
-0.3 dB).
+At full scale the feed run allows 5 ns after each sel edge with a step limit of 20 ps. At code N
+both are stretched by 15/N, since fewer array units charge the same feed, and every code is
+written on a 5 ps grid. A feed that still moves by more than 1% of its swing over the last fifth
+of its window fails the run, so a window too short for a slower feed stops the bench rather than
+give a wrong figure. The whole feed run is repeated at half the step limit, and the model is run
+again on those figures.
+
+Lloop is read from spice/portis.sp (lloop_tx, lloop_rx). The model reads two files, which the
+bench writes into its run folder:
+
+| file | plusarg | each line |
+|---|---|---|
+| model_params.txt | +params | name, state, code (0 for a figure without code), value |
+| model_lines.txt | +lines | frequency, row, column (1 to 3), real and imaginary part of Y |
+
+The model stops with an error on a missing, unknown, repeated or unreadable entry, and on a lines
+file that lacks any of the 17 points.
+
+The bench then runs the whole circuit from its transistors in the same command: .sp from 42 to
+58 GHz at full scale and at 50 GHz at code 1 in both states, and the transient of the sel edges
+at full scale and at code 1 with the feed run's windows and steps, again at half the step. The
+model's figures are printed beside the transistors', and il_error_db, the larger difference in
+insertion loss of the two states at full scale, is the row model_agreement (at most 0.3 dB).
+model_settle_step_change_pct is the largest change of the model's settling at any code between
+the two steps.
 
 ## Agreement
 
-From the model bench in the `signoff run signoff/portis.toml` of .ci/run on a clean clone, on the
-extracted core:
+From `signoff sim signoff/portis.toml model --corner typ` (and slow, fast), model against the
+whole circuit with the extracted core:
 
 | figure | typ model / transistors | slow | fast |
 |---|---|---|---|
-| insertion loss, full scale (dB) | 1.668 / 1.662 | 1.821 / 1.815 | 1.567 / 1.562 |
-| il_error_db | 0.0056 | 0.0062 | 0.0051 |
-| insertion loss at code 1 (dB) | 1.735 / 1.738 | 1.912 / 1.922 | 1.629 / 1.630 |
-| isolation, full scale (dB) | 20.21 / 20.21 | 19.71 / 19.71 | 19.92 / 19.92 |
-| return loss, 42 to 58 GHz (dB) | 9.85 / 9.93 | 9.53 / 9.58 | 10.16 / 10.27 |
-| settling after a sel edge, full scale (ns) | 1.04 / 0.90 | 1.72 / 1.45 | 0.69 / 0.61 |
-| settling at half the step (ns) | / 0.89 | / 1.44 | / 0.61 |
-| breakdown-limited input power, BVceo 1.4 V / 1.6 V (dBm) | 15.46 / 16.04 | 15.50 / 16.09 | 15.43 / 16.02 |
-| clamp V_clamp, at 0.5 ps and 0.25 ps (V) | 1.470 / 1.471 | 1.467 / 1.474 | 1.454 / 1.459 |
+| insertion loss, full scale (dB) | 1.877 / 1.876 | 1.989 / 1.988 | 1.812 / 1.811 |
+| il_error_db | 0.00057 | 0.00063 | 0.00056 |
+| insertion loss at code 1 (dB) | 1.952 / 1.958 | 2.089 / 2.101 | 1.884 / 1.888 |
+| isolation, full scale (dB) | 21.88 / 21.88 | 21.12 / 21.12 | 21.73 / 21.73 |
+| return loss, 42 to 58 GHz (dB) | 18.84 / 19.21 | 18.88 / 19.26 | 18.97 / 19.33 |
+| settling after a sel edge, full scale (ns) | 0.766 / 0.770 | 1.190 / 1.195 | 0.551 / 0.554 |
+| settling after a sel edge, code 1 (ns) | 0.736 / 0.740 | 1.153 / 1.155 | 0.522 / 0.524 |
+| settling at full scale, at half the step (ns) | 0.767 / 0.770 | 1.190 / 1.195 | 0.551 / 0.554 |
+| largest change of the model's settling at half the step (%) | 0.18 | 0.11 | 0.11 |
+| breakdown-limited input power, BVceo 1.4 V / 1.6 V (dBm) | 15.42 / 16.01 | 15.42 / 16.00 | 15.44 / 16.03 |
+| clamp V_clamp, at 0.5 ps and 0.25 ps (V) | 1.470 / 1.471 | 1.468 / 1.474 | 1.457 / 1.459 |
 | peak Vce of the clamp run (V) | 1.81 | 1.75 | 1.84 |
 
-Insertion loss agrees to within 0.01 dB at every corner. The breakdown-limited power lies 0.3 dB
-above the transient sweep's at slow (15.22 dBm at 0.5 ps, 15.50 dBm at 0.25 ps) and 0.6 dB above
-it at fast (14.81 and 14.84 dBm, doc/power_handling.md), so the datasheet rates power from the
-transient. Return loss is 0.05 to 0.11 dB
-optimistic, because the series R, L and C of each arm holds exactly only at the fit's three
-frequencies in the least-squares sense. The settling model is 14 to 19% slower than the
-transistors at full scale, because the feed's rise is not a single exponential, and the one
-fitted between 10% and 63% of the swing overestimates the tail to 90%.
+Insertion loss agrees to within 0.001 dB at full scale and 0.012 dB at code 1. The lines are
+taken at every band point, so the return loss, which the model gives 0.37 to 0.39 dB low, differs
+through the arms, which the model holds as series R, L and C fitted at three frequencies. The model's
+settling is up to 4 ps (0.7%) shorter than the transistors' at full scale and at code 1. The
+transistors' figure is the first point of the 5 ps grid at which both feeds have settled, while
+the model's crossings are interpolated between grid points, and the feed block run itself gives
+the whole circuit's settling to within 0.1 ps. The model prints settling at every code
+(model_settle_codeN_ns). Settling carries no limit, and the datasheet gives the transistors'
+figure.
 
-The system bench measures settling at the trimmed code in the whole circuit (2.37, 1.63 and
-1.96 ns at codes 3, 12 and 2). The model gives 1.81, 1.81 and 1.43 ns at those codes, so its
-1/Ib scaling of tau_on is 24 to 27% fast at the low codes of typ and fast, and 11% slow at code 12
-of slow. Settling carries no limit, and the datasheet gives the transistors' figure.
+## Lines changed in a copy
+
+The model takes the lines from their block run alone, so a change inside portis_lines reaches it.
+In a copy of the project under /tmp, every resistor of portis_lines (all are in series) was
+doubled, which halves the line Q from 20 to 10:
+
+    sed -i -E '/^\.subckt portis_lines/,/^\.ends/ s/^(r[^ ]* +[^ ]+ +[^ ]+ +)\{?([^ }]+)\}?/\1{2*(\2)}/' spice/portis_lines.sp
+
+`signoff sim signoff/portis.toml model --corner typ` was run in the copy before and after the
+change, on the extracted core, with the lines of the 34 ohm junction section and 33 ohm throw
+lines and the 10.4 pH arm loops:
+
+| figure | lines as drawn | line resistance doubled |
+|---|---|---|
+| insertion loss, full scale, model (dB) | 1.877 | 2.943 |
+| insertion loss, full scale, transistors (dB) | 1.876 | 2.943 |
+| il_error_db | 0.00057 | 0.00059 |
+| insertion loss at code 1, model / transistors (dB) | 1.952 / 1.958 | 3.018 / 3.023 |
+| isolation, model / transistors (dB) | 21.88 / 21.88 | 22.46 / 22.46 |
+| return loss, model / transistors (dB) | 18.84 / 19.21 | 19.58 / 19.75 |
+
+The model moves by 1.067 dB with the transistors and stays within 0.001 dB of them.
 
 ## The planted arm fault
 
 tests/faults/arm_nx1.patch draws and simulates the arm devices at Nx=1 instead of 10. The sign-off
 enters it as a fault on the isolation row. Run once at typ, with the patch applied and the core
 drawn and extracted again (`signoff sim signoff/portis.toml sparam --corner typ` and `... model
---corner typ` in a patched copy):
+--corner typ` in a patched copy), with the model that still had the lines built in as one 50 ohm
+pi section each:
 
 | figure | Nx=10 | Nx=1 |
 |---|---|---|
