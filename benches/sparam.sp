@@ -38,7 +38,7 @@ set wr_vecnames
 foreach state 0 1
   alterparam sel=$state
   reset
-  sp lin 81 30e9 70e9
+  sp lin 121 20e9 80e9
   wrdata sparam_sel{$state}.txt s_1_1 s_2_1 s_3_1
   destroy all
 end
@@ -48,12 +48,12 @@ alterparam coded=0
 foreach state 0 1
   alterparam sel=$state
   reset
-  sp lin 81 30e9 70e9
+  sp lin 121 20e9 80e9
   wrdata sparam_code0_sel{$state}.txt s_1_1 s_2_1 s_3_1
   destroy all
 end
 
-* idle arm at its throw through the loop, feed held low as in use, for the line-end fit
+* idle arm at its throw through the loop, feed held low as in use, against what the throw end holds
 alterparam coded=1
 foreach state 0 1
   alterparam sel=$state
