@@ -4,10 +4,10 @@ CONFIG := signoff/portis.toml
 
 all: cosim
 
-# whole circuit at typical: trim search through d_cosim, then sel toggled with the tone
+# whole circuit at typical: trim search through d_cosim, then sel toggled with the tone, then the
+# S-parameters; ends with exit 0 where the circuit ran, missed rows printed with their reasons
 typ: cosim extract
-	signoff sim $(CONFIG) system --corner typ
-	signoff sim $(CONFIG) sparam --corner typ
+	bash benches/typ.sh
 
 test: cosim extract
 	bash tests/run

@@ -27,6 +27,15 @@ $(CROSSINGS_TARGETS): crossings-%: cosim extract
 block-sweep:
 	bash benches/block_sweep.sh
 
+# mode changes at codes 1 and 15 at the three corners, outside CI (doc/transitions.md)
+TRANSITIONS_DIR := build/transitions
+.PHONY: transitions
+transitions: cosim extract
+	mkdir -p $(TRANSITIONS_DIR)
+	signoff sim $(CONFIG) transition --corner typ,slow,fast -j 3 --out $(TRANSITIONS_DIR)/run \
+		> $(TRANSITIONS_DIR)/transitions.txt 2>&1; \
+		status=$$?; cat $(TRANSITIONS_DIR)/transitions.txt; exit $$status
+
 # power handling of the through path, outside CI (doc/power_handling.md)
 .PHONY: power-sweep
 power-sweep: cosim extract

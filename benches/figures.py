@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the PORTIS benches, from what their decks wrote in the run folder."""
 
+import bisect
 import math
 import os
 import re
@@ -10,6 +11,10 @@ from pathlib import Path
 FREQUENCY = 50e9
 BAND = (42e9, 58e9)
 STATES = (0, 1)
+# the specification's rows at every frequency of the printed band
+LIMITS = {"il_db": 3.0, "iso_db": 12.0, "rl_db": 8.0}
+# routing margin by which a route counts as made
+MARGIN_DB = 9.0
 # port 1 is ant, 2 is tx, 3 is rx; sel = 0 routes to tx, 1 to rx
 SELECTED = {0: "s_2_1", 1: "s_3_1"}
 IDLE = {0: "s_3_1", 1: "s_2_1"}
@@ -94,6 +99,48 @@ def sparam_figures(tables):
     return {"il_db": max(il), "iso_db": min(iso), "rl_db": min(rl), "route_margin_db": min(margin)}
 
 
+def passband(tables):
+    """Lowest and highest frequency of the run of sweep points around 50 GHz at which both states meet the
+    specification's insertion loss, isolation and return loss; None where they are not met at 50 GHz."""
+    scale = None
+    for state in STATES:
+        if state not in tables:
+            raise FigureError(f"state sel={state} is missing")
+        if scale is None:
+            scale = tables[state]["scale"]
+        elif list(tables[state]["scale"]) != list(scale):
+            raise FigureError("the states were swept at different points")
+    met = []
+    for index in range(len(scale)):
+        met.append(all(loss_db(tables[state][SELECTED[state]][index]) <= LIMITS["il_db"]
+                       and loss_db(tables[state][IDLE[state]][index]) >= LIMITS["iso_db"]
+                       and loss_db(tables[state]["s_1_1"][index]) >= LIMITS["rl_db"] for state in STATES))
+    centre = min(range(len(scale)), key=lambda index: abs(scale[index] - FREQUENCY))
+    if abs(scale[centre] - FREQUENCY) > 1e-6 * FREQUENCY:
+        raise FigureError("the sweep has no point at 50 GHz")
+    if not met[centre]:
+        return None
+    low = high = centre
+    while low > 0 and met[low - 1]:
+        low -= 1
+    while high < len(scale) - 1 and met[high + 1]:
+        high += 1
+    if low == 0 or high == len(scale) - 1:
+        raise FigureError(f"the band reaches the end of the sweep ({scale[0]:g} to {scale[-1]:g} Hz)")
+    return scale[low], scale[high]
+
+
+def section_capacitance(text):
+    """Throw-end capacitance of a throw line's pi section at 50 GHz, 1/(w Z), from zline in portis_lines."""
+    found = re.findall(r"(?im)^\s*\.param\b[^\n]*?\bzline\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise FigureError(f"portis_lines gives zline {len(found)} times, not once")
+    impedance = spice_number(found[0])
+    if not impedance > 0:
+        raise FigureError(f"zline = {found[0]}")
+    return 1 / (2 * math.pi * FREQUENCY * impedance)
+
+
 def printed(text, name):
     """The last value printed as 'name = value' in a log."""
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
@@ -158,10 +205,9 @@ def tone_amplitude(time, values, start, stop, frequency=FREQUENCY):
     return amplitude
 
 
-def system_figures(table, windows, threshold):
-    """Worst routing margin over the tone windows, each (start, stop, selected throw, idle throw), and the
-    slowest settling after a sel edge."""
-    for name in ("v(sel)", "v(xdut.ftx)", "v(xdut.frx)", "v(tx)", "v(rx)"):
+def system_figures(table, windows):
+    """Worst routing margin over the tone windows, each (start, stop, selected throw, idle throw)."""
+    for name in ("v(tx)", "v(rx)"):
         if name not in table:
             raise FigureError(f"{name} is missing from the waveform")
     if not windows:
@@ -170,8 +216,95 @@ def system_figures(table, windows, threshold):
     margin = min(20 * math.log10(tone_amplitude(time, table[f"v({selected})"], start, stop)
                                  / tone_amplitude(time, table[f"v({idle})"], start, stop))
                  for start, stop, selected, idle in windows)
-    settle = settle_time(time, table["v(sel)"], table["v(xdut.ftx)"], table["v(xdut.frx)"], threshold)
-    return {"route_margin_db": margin, "settle_ns": settle * 1e9}
+    return {"route_margin_db": margin}
+
+
+def envelope(time, values, start, stop, frequency=FREQUENCY):
+    """Tone amplitude over each whole cycle from start to stop, as (end of the cycle, amplitude) pairs,
+    from samples on a uniform grid with a whole number of samples a cycle."""
+    step = time[1] - time[0]
+    per_cycle = round(1 / (frequency * step))
+    if per_cycle < 8 or abs(per_cycle * step * frequency - 1) > 1e-6:
+        raise FigureError(f"a step of {step:g} s puts no whole number of samples of eight or more in a cycle")
+    first = max(0, math.ceil((start - time[0]) / step - 1e-6))
+    count = int((min(stop, time[-1]) - time[first]) / (per_cycle * step) + 1e-6)
+    if count < 1:
+        raise FigureError(f"no whole cycle between {start:g} and {stop:g} s")
+    found = []
+    for cycle in range(count):
+        picked = values[first + cycle * per_cycle:first + (cycle + 1) * per_cycle]
+        mean = sum(picked) / per_cycle
+        real = sum((value - mean) * math.cos(2 * math.pi * index / per_cycle) for index, value in enumerate(picked))
+        imaginary = sum((value - mean) * math.sin(2 * math.pi * index / per_cycle) for index, value in enumerate(picked))
+        amplitude = 2 * math.hypot(real, imaginary) / per_cycle
+        if not amplitude > 0:
+            raise FigureError(f"no tone in the cycle from {time[first + cycle * per_cycle]:g} s")
+        found.append((time[first + cycle * per_cycle] + per_cycle * step, amplitude))
+    return found
+
+
+def edge_times(time, sel, threshold):
+    """Times at which sel crosses the threshold, interpolated, each with True where it rises."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = sel[index - 1], sel[index]
+        if (before < threshold) != (after < threshold):
+            found.append((time[index - 1] + (threshold - before) * (time[index] - time[index - 1]) / (after - before),
+                          after >= threshold))
+    if not found:
+        raise FigureError("sel never crosses its threshold")
+    return found
+
+
+def settled_after(cycles, good, start):
+    """End of the last cycle that fails good, or start where none does."""
+    failing = [moment for moment, value in cycles if not good(value)]
+    return failing[-1] if failing else start
+
+
+def transition_figures(through, across, incident, threshold, start, last=0.5e-9, settled_db=0.1):
+    """Settling on the rf after each sel edge, from a run with the tone on ant (through: v(sel), v(tx),
+    v(rx)), and the throw-to-throw isolation at every cycle of a run with the tone on tx (across: v(sel),
+    v(rx)), from start on. incident is the tone's incident amplitude at its port. After an edge that raises sel the
+    route is to rx, after one that lowers it to tx. Insertion loss has settled once it stays within
+    settled_db of its mean over the last stretch before the next edge, isolation once it stays at
+    12 dB or more, and the routing margin once it stays at 9 dB or more."""
+    for table, names in ((through, ("v(sel)", "v(tx)", "v(rx)")), (across, ("v(sel)", "v(rx)"))):
+        for name in names:
+            if name not in table:
+                raise FigureError(f"{name} is missing from the waveform")
+    time = through["scale"]
+    edges = edge_times(time, through["v(sel)"], threshold)
+    ends = [moment for moment, _ in edges[1:]] + [time[-1]]
+    figures = {"il_settle_ns": 0.0, "iso_settle_ns": 0.0, "margin_settle_ns": 0.0}
+    for (edge, rising), end in zip(edges, ends):
+        if end - edge < 4 * last:
+            raise FigureError(f"the edge at {edge:g} s leaves too little time before the next")
+        selected, idle = ("v(rx)", "v(tx)") if rising else ("v(tx)", "v(rx)")
+        on = envelope(time, through[selected], edge, end)
+        off = envelope(time, through[idle], edge, end)
+        loss = [(moment, 20 * math.log10(incident / amplitude)) for moment, amplitude in on]
+        isolation = [(moment, 20 * math.log10(incident / amplitude)) for moment, amplitude in off]
+        margin = [(moment, b - a) for (moment, a), (_, b) in zip(loss, isolation)]
+        final = [value for moment, value in loss if moment > end - last]
+        if not final:
+            raise FigureError(f"no whole cycle in the last {last:g} s before {end:g} s")
+        final = sum(final) / len(final)
+        for name, cycles, good in (("il_settle_ns", loss, lambda value: abs(value - final) <= settled_db),
+                                   ("iso_settle_ns", isolation, lambda value: value >= LIMITS["iso_db"]),
+                                   ("margin_settle_ns", margin, lambda value: value >= MARGIN_DB)):
+            if not good(cycles[-1][1]):
+                raise FigureError(f"{name[:-10]} has not settled before {end:g} s")
+            figures[name] = max(figures[name], (settled_after(cycles, good, edge) - edge) * 1e9)
+    figures["settle_ns"] = max(figures["il_settle_ns"], figures["iso_settle_ns"], figures["margin_settle_ns"])
+
+    # throw to throw, every cycle of the run
+    across_time = across["scale"]
+    cycles = envelope(across_time, across["v(rx)"], start, across_time[-1])
+    figures["throw_isolation_db"] = min(20 * math.log10(incident / amplitude) for _, amplitude in cycles)
+    if len(edge_times(across_time, across["v(sel)"], threshold)) != len(edges):
+        raise FigureError("the two runs do not hold the same sel edges")
+    return figures
 
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -272,8 +405,20 @@ def main(argv):
     kind = argv[1]
     if kind == "sparam":
         figures = sparam_figures({state: read_table(folder / f"sparam_sel{state}.txt") for state in STATES})
+        band = passband({state: read_table(folder / f"sparam_sel{state}.txt") for state in STATES})
+        if band is None:
+            print("note: the rows are not all met at 50 GHz, so no band is printed", file=sys.stderr)
+        else:
+            figures.update({"band_low_ghz": band[0] / 1e9, "band_high_ghz": band[1] / 1e9})
         unsorted = sparam_figures({state: read_table(folder / f"sparam_code0_sel{state}.txt") for state in STATES})
         figures.update({f"code0_{name}": value for name, value in unsorted.items()})
+
+        # what the throw end of its section holds, against the idle arm that the deck measured
+        held = section_capacitance(Path("spice/portis_lines.sp").read_text()) * 1e15
+        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+        figures["throw_end_ff"] = held
+        for state in STATES:
+            figures[f"throw_end_spare_sel{state}_ff"] = held - printed(log, f"idle_arm_sel{state}_ff")
     elif kind == "power":
         figures = power_figures((folder / "run.log").read_text() if (folder / "run.log").is_file() else "")
     else:

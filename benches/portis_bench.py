@@ -9,8 +9,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import FigureError, STATES, printed, read_table, system_figures  # noqa: E402
-from netlist import device_paths  # noqa: E402
+from figures import (FigureError, STATES, crossing, edge_times, printed, read_table, system_figures,  # noqa: E402
+                     transition_figures)
+from netlist import arm_devices, device_paths  # noqa: E402
 from simulation import simulate  # noqa: E402
 
 SORT_VDD = 1.2
@@ -24,11 +25,15 @@ IL_LIMIT = 3.0
 CODES = range(1, 16)
 TONE_FREQUENCY = 50e9
 TONE_AMPLITUDE = 0.2
-TONE_WINDOW = 2e-9
 TONE_RAMP = 0.2e-9
-SETTLE_ALLOWANCE = 8e-9
-SEL_EDGES = (10e-9, 30e-9)
+# sel rises at the first edge and falls at the second; each route is judged over the last
+# nanosecond before the next edge, or before the end
+SEL_EDGES = (1e-9, 4e-9)
+SEL_EDGE = 0.2e-9
+TONE_STOP = 7e-9
+ROUTE_WINDOW = 1e-9
 SAMPLE = 1e-12
+TRANSITION_CODES = (1, 15)
 
 CIRCUIT = """\
 .include {header}
@@ -53,8 +58,8 @@ vstart start_src 0 pwl(0 0 {start} 0 {start_rise} {{run*vdd}} {start_high} {{run
 
 * sar through d_cosim
 asar_in [clk_src rst_src start_src sat] [dclk drst dstart dsat] to_sar
-asar [dclk drst dstart dsat] [dcode3 dcode2 dcode1 dcode0 ddone dnosat] sar
-asar_out [dcode3 dcode2 dcode1 dcode0 ddone dnosat] [sar3 sar2 sar1 sar0 done nosat] from_sar
+asar [dclk drst dstart dsat] [dcode3 dcode2 dcode1 dcode0 ddone dnosat dfault] sar
+asar_out [dcode3 dcode2 dcode1 dcode0 ddone dnosat dfault] [sar3 sar2 sar1 sar0 done nosat fault] from_sar
 .model to_sar adc_bridge in_low=0.4 in_high=0.8 rise_delay=10p fall_delay=10p
 .model from_sar dac_bridge out_low=0 out_high={sort_vdd} out_undef=0.6 input_load=1f t_rise=100p t_fall=100p
 .model sar d_cosim simulation="{library}" delay=10p
@@ -71,7 +76,7 @@ xrc1 hold1 code1 0 rppd w=1u l=3.7u
 xrc0 hold0 code0 0 rppd w=1u l=3.7u
 
 * sel, 200 ps edges through 1 kohm
-vsel sel_src 0 {sel_source}
+{sel_source}
 xrsel sel_src sel 0 rppd w=1u l=3.7u
 
 * rf ports
@@ -89,14 +94,20 @@ vtx tx 0 dc 0 ac 0 portnum 2 z0 50
 vrx rx 0 dc 0 ac 0 portnum 3 z0 50"""
 
 TONE_PORTS = """\
-* 50 GHz tone from 50 ohm, on only in the windows; a smooth source, so that it sets no breakpoints
+* 50 GHz tone from 50 ohm on {port}; a smooth source, so that it sets no breakpoints
 venvelope envelope 0 pwl({envelope})
 btone tone_src 0 v = v(envelope) * sin(2 * pi * {frequency:g} * time)
-rant tone_src ant 50
-rtx tx 0 50
-rrx rx 0 50"""
+{ports}"""
+
+
+def tone_ports(port, envelope):
+    """The tone from 50 ohm on one rf port, the other two in 50 ohm."""
+    ports = [f"r{name} tone_src {name} 50" if name == port else f"r{name} {name} 0 50" for name in ("ant", "tx", "rx")]
+    return TONE_PORTS.format(port=port, envelope=envelope, frequency=TONE_FREQUENCY, ports="\n".join(ports))
 
 ARM_BASE = "@q.{path}.qnpn13g2[ib]"
+REPLICA = "@q.xdut.xreplica.xq.qnpn13g2[{value}]"
+ARM_DEVICES = 3
 
 
 def sort_search(sweep=True):
@@ -110,6 +121,7 @@ def sort_search(sweep=True):
         f"meas tran sar_code0 find v(code0) at={START + 5.5 * CLOCK_PERIOD:.4g}",
         f"meas tran sar_done find v(done) at={START + 5.5 * CLOCK_PERIOD:.4g}",
         f"meas tran sar_nosat find v(nosat) at={START + 5.5 * CLOCK_PERIOD:.4g}",
+        f"meas tran sar_fault find v(fault) at={START + 5.5 * CLOCK_PERIOD:.4g}",
         "meas tran col_max max v(xdut.col)",
         "meas tran vth_max max v(xdut.vth)",
         *sum(([f"let held = sar_code{bit} gt {SORT_VDD / 2}", f"set held{bit} = \"$&held\""] for bit in range(4)), []),
@@ -154,6 +166,18 @@ def corner_sparam(code, label, vdd, temp, base_current):
     return lines
 
 
+def sort_ratio(base_current):
+    """Control lines: the held code at the sort condition with trim on, the biased arm's and the replica's
+    base current and the replica's collector current."""
+    return [f"alterparam set{bit}=$held{bit}" for bit in range(4)] + [
+        f"alterparam vdd={SORT_VDD}", "alterparam trim=1", "alterparam run=0", "alterparam sel=0", "reset",
+        f"option temp={SORT_TEMP}", "op",
+        f"let base = {base_current}", f"let replica = {REPLICA.format(value='ib')}",
+        f"let replica_collector = {REPLICA.format(value='ic')}",
+        "echo \"sort_arm_ib = $&base\"", "echo \"sort_replica_ib = $&replica\"",
+        "echo \"sort_replica_ic = $&replica_collector\"", "destroy all"]
+
+
 def exhaustive_code(col, vth):
     """Smallest code whose collector lies below the threshold; 15 where none does."""
     for code in CODES:
@@ -168,6 +192,8 @@ def sar_result(text, vdd):
     bits = [printed(text, f"sar_code{bit}") > vdd / 2 for bit in range(4)]
     if printed(text, "sar_done") < vdd / 2:
         raise FigureError("the search never finished")
+    if printed(text, "sar_fault") > vdd / 2:
+        raise FigureError("the search flagged its comparator, which read saturated with the replica's array off")
     return sum(bit << index for index, bit in enumerate(bits)), printed(text, "sar_nosat") > vdd / 2
 
 
@@ -196,8 +222,9 @@ def deck(root, control, rf, sel_source, vdd):
 def trim(folder, root, vdd, temp):
     control = ["set num_threads=1"] + sort_search()
     base_current = core_base_current()
+    control += sort_ratio(base_current)
     control += corner_sparam(None, "trim", vdd, temp, base_current) + corner_sparam(15, "full", vdd, temp, base_current)
-    text = simulate(folder, "bench", deck(root, control, SPARAM_PORTS, "{sel*vdd}", vdd))
+    text = simulate(folder, "bench", deck(root, control, SPARAM_PORTS, "vsel sel_src 0 {sel*vdd}", vdd))
     code, nosat = sar_result(text, SORT_VDD)
     il_trim, ib_trim, seen = arm_figures(text, "trim")
     il_full, ib_full, _ = arm_figures(text, "full")
@@ -206,6 +233,12 @@ def trim(folder, root, vdd, temp):
     print(f"arms_code = {' '.join(map(str, sorted(seen)))}")
     if seen != {code}:
         raise FigureError(f"the arms saw code {sorted(seen)} where the search gave {code}")
+    # one arm device against the replica at sort, and the collector current at which that device
+    # stands where the replica stands at the test current
+    ratio = printed(text, "sort_arm_ib") / ARM_DEVICES / printed(text, "sort_replica_ib")
+    print(f"replica_ratio = {ratio:.6g}")
+    print(f"device_edge_ma = {ratio * printed(text, 'sort_replica_ic') * 1e3:.6g}")
+    print(f"ib_device_trim_ua = {ib_trim / ARM_DEVICES:.6g}")
     print(f"ib_fs_ua = {ib_full:.6g}")
     print(f"ib_trim_ua = {ib_trim:.6g}")
     print(f"il_trim_db = {il_trim:.6g}")
@@ -238,69 +271,141 @@ def pin_codes(text, count, vdd):
     return codes
 
 
-def tone_envelope(windows):
-    """PWL points of the tone's amplitude: on inside each window, with TONE_RAMP ramps at both ends."""
-    points = ["0 0"]
-    for start, stop in windows:
-        points += [f"{start:.6g} 0", f"{start + TONE_RAMP:.6g} {TONE_AMPLITUDE}", f"{stop:.6g} {TONE_AMPLITUDE}",
-                   f"{stop + TONE_RAMP:.6g} 0"]
-    return " ".join(points)
+def tone_envelope(stop):
+    """PWL points of the tone's amplitude: a TONE_RAMP ramp from zero, then on until stop."""
+    return f"0 0 {TONE_RAMP:.6g} {TONE_AMPLITUDE} {stop:.6g} {TONE_AMPLITUDE}"
+
+
+def route_windows():
+    """Tone windows, each (start, stop, selected throw, idle throw): the last ROUTE_WINDOW before each sel edge and before the end."""
+    stops = (*SEL_EDGES, TONE_STOP)
+    return [(stop - ROUTE_WINDOW, stop, *(("tx", "rx") if index % 2 == 0 else ("rx", "tx"))) for index, stop in enumerate(stops)]
+
+
+def sel_source(vdd):
+    """sel low, raised at the first edge and lowered at the second, as tanh edges of 200 ps from 10% to 90%.
+    A smooth source sets no breakpoints, at which the saturated arm stopped with 'timestep too small' at
+    the half step."""
+    rise, fall = SEL_EDGES
+    return (f"bsel sel_src 0 v = {vdd} * 0.5 * (tanh((time - {rise + SEL_EDGE / 2:.6g}) / {SEL_EDGE / 2.2:.6g})"
+            f" - tanh((time - {fall + SEL_EDGE / 2:.6g}) / {SEL_EDGE / 2.2:.6g}))")
+
+
+def arm_base(netlist, port):
+    """ngspice expression of the summed base current of the arm at one throw of the core."""
+    return " + ".join(ARM_BASE.format(path=path) for path, _ in arm_devices(netlist, "portis_core", "xdut.xcore", port))
+
+
+def arm_hold(table, threshold, share=0.5, frequency=TONE_FREQUENCY, span=5):
+    """Shortest time, over the sel edges, for which both arms carry base current: from the moment after
+    which the newly biased arm stays above share of its final base current to the moment after which the
+    released arm stays below share of its base current before the edge. Each current is averaged over
+    whole tone cycles and then over span cycles, and the span of cycles next to each edge is left out
+    of the levels, since the control edges kick the bases for a cycle or two. Where it is negative,
+    neither arm was biased for that long."""
+    time, sel = table["scale"], table["v(sel)"]
+    per_cycle = round(1 / (frequency * (time[1] - time[0])))
+    count = len(time) // per_cycle
+    moments = [time[(cycle + 1) * per_cycle - 1] for cycle in range(count)]
+    smooth = {}
+    for arm in ("tx", "rx"):
+        cycles = [sum(table[f"ib_{arm}"][cycle * per_cycle:(cycle + 1) * per_cycle]) / per_cycle for cycle in range(count)]
+        smooth[arm] = [sum(cycles[max(0, cycle - span // 2):cycle + span // 2 + 1])
+                       / len(cycles[max(0, cycle - span // 2):cycle + span // 2 + 1]) for cycle in range(count)]
+    edges = edge_times(time, sel, threshold)
+    bounds = [next(cycle for cycle in range(count) if moments[cycle] >= moment) for moment, _ in edges] + [count]
+    shortest = None
+    for (moment, rising), start, stop in zip(edges, bounds, bounds[1:]):
+        if start < 2 * span or stop - start < 4 * span:
+            raise FigureError(f"too few tone cycles around the edge at {moment:g} s")
+        on, off = (smooth["tx"], smooth["rx"]) if rising else (smooth["rx"], smooth["tx"])
+        end = stop - span
+        final = sum(on[end - span:end]) / span
+        before = sum(off[start - 2 * span:start - span]) / span
+        made = next((moments[cycle] for cycle in range(start, end) if all(value >= share * final for value in on[cycle:end])), None)
+        broken = next((moments[cycle] for cycle in range(start, end) if all(value <= share * before for value in off[cycle:end])), None)
+        if made is None or broken is None:
+            raise FigureError(f"an arm does not settle after the edge at {moment:g} s")
+        shortest = broken - made if shortest is None else min(shortest, broken - made)
+    return shortest
+
+
+def transition(folder, root, vdd, temp, code, label):
+    """The tone through both sel edges at the held code, at two steps: once from ant, for the routes and
+    settling, and once from tx, for the isolation between the throws. Figures of the worse step."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    base = {arm: arm_base(netlist, arm) for arm in ("tx", "rx")}
+    windows = route_windows()
+    results = {}
+    for step in (SAMPLE, SAMPLE / 2):
+        step_label = f"{step * 1e12:g}ps".replace(".", "p")
+        tables = {}
+        for port in ("ant", "tx"):
+            name = f"{label}{port}_{step_label}"
+            control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
+            control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
+                        "option method=trap gmin=1e-10",
+                        "save v(sel) v(tx) v(rx) v(code3) v(code2) v(code1) v(code0) "
+                        + " ".join(term.strip() for arm in ("tx", "rx") for term in base[arm].split("+")),
+                        f"tran {step:.4g} {TONE_STOP:.4g} 0 {step:.4g}",
+                        *(f"meas tran tone_code{bit}_w{index} find v(code{bit}) at={(start + stop) / 2:.6g}"
+                          for index, (start, stop, _, _) in enumerate(windows) for bit in range(4)),
+                        f"let ib_tx = {base['tx']}", f"let ib_rx = {base['rx']}",
+                        "linearize v(sel) v(tx) v(rx) ib_tx ib_rx",
+                        f"wrdata {name}.txt v(sel) v(tx) v(rx) ib_tx ib_rx"]
+            tone = simulate(folder, name, deck(root, control, tone_ports(port, tone_envelope(TONE_STOP)), sel_source(vdd), vdd))
+            held = pin_codes(tone, len(windows), vdd)
+            if any(pins != code for pins in held):
+                raise FigureError(f"the pins held code {held} at {step_label} where {code} was set")
+            tables[port] = read_table(folder / f"{name}.txt")
+        figures = system_figures(tables["ant"], windows)
+        figures.update(transition_figures(tables["ant"], tables["tx"], TONE_AMPLITUDE / 2, vdd / 2, TONE_RAMP))
+        figures["arm_hold_ns"] = arm_hold(tables["ant"], vdd / 2) * 1e9
+        results[step_label] = figures
+    for step_label, figures in results.items():
+        for name, value in figures.items():
+            base_name, unit = name.rsplit("_", 1)
+            print(f"{label}{base_name}_{step_label}_{unit} = {value:.6g}")
+    worse = {name: (min if name.endswith("_db") or name == "arm_hold_ns" else max)(figures[name] for figures in results.values())
+             for name in next(iter(results.values()))}
+    for name, value in worse.items():
+        print(f"{label}{name} = {value:.6g}")
 
 
 def system(folder, root, vdd, temp):
-    windows = [(edge + SETTLE_ALLOWANCE, edge + SETTLE_ALLOWANCE + TONE_WINDOW) for edge in (0, *SEL_EDGES)]
-    sel = " ".join(f"{edge:.4g} {level * vdd} {edge + 0.2e-9:.4g} {(1 - level) * vdd}" for edge, level in zip(SEL_EDGES, (0, 1)))
-    rf = TONE_PORTS.format(envelope=tone_envelope(windows), frequency=TONE_FREQUENCY)
-    silent = TONE_PORTS.format(envelope="0 0", frequency=TONE_FREQUENCY)
+    silent = tone_ports("ant", "0 0")
 
     # search at the sort condition, with the tone off
     control = ["set num_threads=1"] + sort_search(sweep=False)
-    text = simulate(folder, "search", deck(root, control, silent, f"pwl(0 0 {sel})", vdd))
+    text = simulate(folder, "search", deck(root, control, silent, "vsel sel_src 0 0", vdd))
     code, nosat = sar_result(text, SORT_VDD)
-
-    # The tone transient is a second ngspice run with the code held on the pins, as after sort.
-    # It stopped on 'timestep too small' in the saturated arm with gear, and with trap at the
-    # default gmin; trap with gmin at 1e-10 runs through. A saturated arm drifts in transient by
-    # more at finer steps, so the tone runs at two steps and the worse margin counts.
-    results = {}
-    for step in (SAMPLE, SAMPLE / 2):
-        label = f"{step * 1e12:g}ps".replace(".", "p")
-        control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
-        control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
-                    "option method=trap gmin=1e-10", f"tran {step:.4g} {windows[-1][1] + 1e-9:.4g} 0 {step:.4g}",
-                    *(f"meas tran tone_code{bit}_w{index} find v(code{bit}) at={(start + stop) / 2:.6g}"
-                      for index, (start, stop) in enumerate(windows) for bit in range(4)),
-                    "linearize v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)",
-                    f"wrdata system_wave_{label}.txt v(sel) v(xdut.ftx) v(xdut.frx) v(tx) v(rx)"]
-        tone = simulate(folder, f"tone_{label}", deck(root, control, rf, f"pwl(0 0 {sel})", vdd))
-        held = pin_codes(tone, len(windows), vdd)
-        if any(pins != code for pins in held):
-            raise FigureError(f"the pins held code {held} in the tone windows at {label} where the search gave {code}")
-        measured = [(start + 0.5e-9, stop, *(("tx", "rx") if index % 2 == 0 else ("rx", "tx"))) for index, (start, stop) in enumerate(windows)]
-        results[label] = (held, system_figures(read_table(folder / f"system_wave_{label}.txt"), measured, vdd / 2))
     print(f"sar_code = {code}")
     print(f"sar_nosat = {int(nosat)}")
     print(f"col_max_v = {printed(text, 'col_max'):.6g}")
     print(f"vth_max_v = {printed(text, 'vth_max'):.6g}")
-    for label, (held, figures) in results.items():
-        for index, pins in enumerate(held):
-            print(f"tone_code_{index}_{label} = {pins}")
-        for name, value in figures.items():
-            base, unit = name.rsplit("_", 1)
-            print(f"{base}_{label}_{unit} = {value:.6g}")
-    for name in ("route_margin_db", "settle_ns"):
-        worse = min if name == "route_margin_db" else max
-        print(f"{name} = {worse(figures[name] for _, figures in results.values()):.6g}")
+
+    # The tone transients are further ngspice runs with the code held on the pins, as after sort.
+    # They stopped on 'timestep too small' in the saturated arm with gear, and with trap at the
+    # default gmin; trap with gmin at 1e-10 runs through. A saturated arm drifts in transient by
+    # more at finer steps, so the tone runs at two steps and the worse figure counts.
+    transition(folder, root, vdd, temp, code, "")
+
+
+def transitions(folder, root, vdd, temp):
+    for code in TRANSITION_CODES:
+        transition(folder, root, vdd, temp, code, f"code{code}_")
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("trim", "trim_mc", "system"):
-        raise FigureError("usage: portis_bench.py trim|trim_mc|system")
+    if len(argv) != 2 or argv[1] not in ("trim", "trim_mc", "system", "transition"):
+        raise FigureError("usage: portis_bench.py trim|trim_mc|system|transition")
     folder = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd().resolve()
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     if argv[1] == "system":
         system(folder, root, vdd, temp)
+    elif argv[1] == "transition":
+        transitions(folder, root, vdd, temp)
     else:
         trim(folder, root, vdd, temp)
 

@@ -4,7 +4,8 @@ portis_steer: truth table, feed hold and idle current
 .include spice/portis_arm.sp
 .param vdd=1.2
 
-vsup vdd 0 dc {vdd}
+* supply up in 1 ns, faster than the power-on hold
+vsup vdd 0 pwl(0 0 1n {vdd})
 vsense vdd vdd_steer dc 0
 
 * control inputs through 1 kohm, 100 ps edges, 5 us per state
@@ -36,7 +37,14 @@ rrx rx 0 50
 save vdd sel ftx frx gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 vsense#branch vsup#branch
 tran 1n 40u 0 20n
 
-let vhalf = 0.5*v(vdd)[0]
+let vhalf = 0.5*v(vdd)[length(v(vdd)) - 1]
+
+* power-up: sel is low, so tx is released once the hold has run out
+meas tran powerup_ftx find v(ftx) at=4n
+meas tran powerup_frx find v(frx) at=4n
+meas tran powerup_release trig v(vdd) val=$&vhalf rise=1 targ v(ftx) val=0.3 fall=1
+let powerup_release_ns = powerup_release*1e9
+print powerup_ftx powerup_frx powerup_release_ns
 
 * gate and feed levels in each state
 foreach node gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx

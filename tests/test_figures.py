@@ -157,14 +157,11 @@ class SettleTime(unittest.TestCase):
 
 
 def tone_table(tx_amplitude, rx_amplitude, offset=0.0):
-    """sel rises at 10 ns and the feeds follow 1 ns later; 50 GHz tones on tx and rx over a slow offset."""
+    """50 GHz tones on tx and rx over a slow offset."""
     time = [step * 1e-12 for step in range(30000)]
-    sel = [1.2 if t >= 10e-9 else 0.0 for t in time]
-    tx = [0.95 if t >= 11e-9 else 0.0 for t in time]
-    rx = [0.0 if t >= 11e-9 else 0.95 for t in time]
     drift = [offset * (1 - math.exp(-t / 5e-9)) for t in time]
     tone = [math.sin(2 * math.pi * 50e9 * t + 0.3) for t in time]
-    return {"scale": time, "v(sel)": sel, "v(xdut.ftx)": tx, "v(xdut.frx)": rx,
+    return {"scale": time,
             "v(tx)": [tx_amplitude * w + d for w, d in zip(tone, drift)],
             "v(rx)": [rx_amplitude * w - d for w, d in zip(tone, drift)]}
 
@@ -178,32 +175,163 @@ class SystemFigures(unittest.TestCase):
     def test_route_margin_is_the_worst_window_in_both_orders(self):
         table = tone_table(0.2, 0.02)
         windows = [(2e-9, 4e-9, "tx", "rx"), (20e-9, 22e-9, "tx", "rx")]
-        self.assertAlmostEqual(figures.system_figures(table, windows, 0.6)["route_margin_db"], 20.0, delta=0.05)
+        self.assertAlmostEqual(figures.system_figures(table, windows)["route_margin_db"], 20.0, delta=0.05)
         for order in ((windows[0], (20e-9, 22e-9, "rx", "tx")), ((20e-9, 22e-9, "rx", "tx"), windows[0])):
-            self.assertAlmostEqual(figures.system_figures(table, list(order), 0.6)["route_margin_db"], -20.0, delta=0.05)
-
-    def test_settle_from_the_waveform(self):
-        table = tone_table(0.2, 0.02)
-        result = figures.system_figures(table, [(2e-9, 4e-9, "tx", "rx")], 0.6)
-        self.assertAlmostEqual(result["settle_ns"], 1.0, delta=0.01)
+            self.assertAlmostEqual(figures.system_figures(table, list(order))["route_margin_db"], -20.0, delta=0.05)
 
     def test_missing_trace_or_window_fails(self):
         table = tone_table(0.2, 0.02)
         del table["v(rx)"]
         with self.assertRaises(figures.FigureError):
-            figures.system_figures(table, [(2e-9, 4e-9, "tx", "rx")], 0.6)
+            figures.system_figures(table, [(2e-9, 4e-9, "tx", "rx")])
         with self.assertRaises(figures.FigureError):
-            figures.system_figures(tone_table(0.2, 0.02), [], 0.6)
+            figures.system_figures(tone_table(0.2, 0.02), [])
 
     def test_silent_window_fails(self):
         table = tone_table(0.2, 0.0)
         with self.assertRaises(figures.FigureError):
-            figures.system_figures(table, [(2e-9, 4e-9, "tx", "rx")], 0.6)
+            figures.system_figures(table, [(2e-9, 4e-9, "tx", "rx")])
 
     def test_short_window_fails(self):
         table = tone_table(0.2, 0.02)
         with self.assertRaises(figures.FigureError):
             figures.tone_amplitude(table["scale"], table["v(tx)"], 2e-9, 2.01e-9)
+
+
+INCIDENT = 0.1
+
+
+def switching(edges, made, broken, gap_db=30.0, on_db=2.0, tail_db=0.0, tail=0.0, step=1e-12, stop=12e-9):
+    """A tone from ant through sel edges at the given times (the first rises, each a 100 ps ramp centred
+    on its time), and one from tx. After each edge the new route's throw rises from gap_db to on_db of
+    loss at made seconds, and the old route's falls to gap_db at broken seconds (one figure, or one per
+    edge). The new route's loss also carries tail_db that decays over tail seconds. Across, rx sits
+    gap_db below the tone, except between the two moments where neither arm holds, where it is at
+    on_db + 4 dB."""
+    broken = list(broken) if isinstance(broken, (list, tuple)) else [broken] * len(edges)
+    time = [index * step for index in range(int(stop / step) + 1)]
+    sel, tx, rx, across = [], [], [], []
+    for moment in time:
+        state, since, release = 0, None, None
+        for index, edge in enumerate(edges):
+            if moment >= edge:
+                state, since, release = 1 - index % 2, moment - edge, broken[index]
+        level = 1.2 * state
+        for index, edge in enumerate(edges):
+            if abs(moment - edge) < 0.05e-9:
+                rising = index % 2 == 0
+                share = (moment - edge) / 0.1e-9 + 0.5
+                level = 1.2 * (share if rising else 1 - share)
+        sel.append(level)
+        new, old = ("rx", "tx") if state else ("tx", "rx")
+        loss = {new: gap_db, old: gap_db}
+        if since is None or since >= made:
+            loss[new] = on_db + (tail_db * math.exp(-(since - made) / tail) if since is not None and tail else 0.0)
+        if since is not None and since < release:
+            loss[old] = on_db
+        phase = math.sin(2 * math.pi * 50e9 * moment)
+        tx.append(INCIDENT * 10 ** (-loss["tx"] / 20) * phase)
+        rx.append(INCIDENT * 10 ** (-loss["rx"] / 20) * phase)
+        open_gap = since is not None and release <= since < made
+        across.append(INCIDENT * 10 ** (-((on_db + 4) if open_gap else gap_db) / 20) * phase)
+    through = {"scale": time, "v(sel)": sel, "v(tx)": tx, "v(rx)": rx}
+    return through, {"scale": time, "v(sel)": sel, "v(rx)": across}
+
+
+class TransitionFigures(unittest.TestCase):
+    def test_make_before_break_known_answer(self):
+        through, across = switching((1e-9, 6e-9), made=0.2e-9, broken=0.6e-9)
+        result = figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
+        self.assertAlmostEqual(result["margin_settle_ns"], 0.6, delta=0.03)
+        self.assertAlmostEqual(result["iso_settle_ns"], 0.6, delta=0.03)
+        self.assertAlmostEqual(result["il_settle_ns"], 0.2, delta=0.03)
+        self.assertAlmostEqual(result["settle_ns"], 0.6, delta=0.03)
+        self.assertAlmostEqual(result["throw_isolation_db"], 30.0, delta=0.05)
+
+    def test_break_before_make_shows_in_the_throw_isolation(self):
+        through, across = switching((1e-9, 6e-9), made=0.8e-9, broken=0.3e-9)
+        result = figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
+        self.assertAlmostEqual(result["throw_isolation_db"], 6.0, delta=0.05)
+        self.assertAlmostEqual(result["il_settle_ns"], 0.8, delta=0.03)
+
+    def test_loss_settles_within_a_tenth_of_a_decibel(self):
+        # 1 dB decaying over 0.5 ns falls to 0.1 dB after 0.5 ln 10 ns
+        through, across = switching((1e-9, 6e-9), made=0.1e-9, broken=0.2e-9, tail_db=1.0, tail=0.5e-9)
+        result = figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
+        self.assertAlmostEqual(result["il_settle_ns"], 0.1 + 0.5 * math.log(10), delta=0.03)
+
+    def test_slower_edge_counts_in_both_orders(self):
+        for broken in ((0.3e-9, 0.7e-9), (0.7e-9, 0.3e-9)):
+            through, across = switching((1e-9, 6e-9), made=0.1e-9, broken=broken)
+            result = figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
+            self.assertAlmostEqual(result["iso_settle_ns"], 0.7, delta=0.03)
+
+    def test_unsettled_route_fails(self):
+        through, across = switching((1e-9, 6e-9), made=0.2e-9, broken=0.6e-9, on_db=25.0)
+        with self.assertRaises(figures.FigureError):
+            figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
+
+    def test_missing_trace_or_edge_fails(self):
+        through, across = switching((1e-9, 6e-9), made=0.2e-9, broken=0.6e-9)
+        del across["v(rx)"]
+        with self.assertRaises(figures.FigureError):
+            figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
+        through, across = switching((), made=0.2e-9, broken=0.6e-9)
+        with self.assertRaises(figures.FigureError):
+            figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
+
+    def test_arm_hold_known_answer_and_sign(self):
+        time = [index * 1e-12 for index in range(4001)]
+        sel = [1.2 if t >= 1e-9 else 0.0 for t in time]
+        tone = [60e-6 * math.sin(2 * math.pi * 50e9 * t) for t in time]
+        for made, broken in ((1.2e-9, 1.6e-9), (1.6e-9, 1.2e-9)):
+            table = {"scale": time, "v(sel)": sel,
+                     "ib_tx": [(3e-4 if t >= made else 0.0) + w for t, w in zip(time, tone)],
+                     "ib_rx": [(0.0 if t >= broken else 2e-4) - w for t, w in zip(time, tone)]}
+            self.assertAlmostEqual(portis_bench.arm_hold(table, 0.6), broken - made, delta=25e-12)
+
+
+class Passband(unittest.TestCase):
+    @staticmethod
+    def tables(edges):
+        """Both states swept from 20 to 80 GHz; every row met inside edges, return loss 5 dB outside."""
+        found = {}
+        for state in figures.STATES:
+            scale = [20e9 + step * 0.5e9 for step in range(121)]
+            inside = [edges[0] <= f <= edges[1] for f in scale]
+            s11 = [10 ** (-(12.0 if good else 5.0) / 20) for good in inside]
+            selected = [10 ** (-1.5 / 20)] * len(scale)
+            idle = [10 ** (-20.0 / 20)] * len(scale)
+            s21, s31 = (selected, idle) if state == 0 else (idle, selected)
+            found[state] = {"scale": scale, "s_1_1": s11, "s_2_1": s21, "s_3_1": s31}
+        return found
+
+    def test_known_band(self):
+        self.assertEqual(figures.passband(self.tables((34e9, 61.5e9))), (34e9, 61.5e9))
+
+    def test_one_state_failing_narrows_the_band_in_both_orders(self):
+        for state in figures.STATES:
+            tables = self.tables((34e9, 61.5e9))
+            narrow = self.tables((40e9, 55e9))
+            tables[state] = narrow[state]
+            self.assertEqual(figures.passband(tables), (40e9, 55e9))
+
+    def test_isolation_counts(self):
+        tables = self.tables((34e9, 61.5e9))
+        tables[1]["s_2_1"] = [10 ** (-(20.0 if f <= 58e9 else 11.0) / 20) for f in tables[1]["scale"]]
+        self.assertEqual(figures.passband(tables), (34e9, 58e9))
+
+    def test_band_at_the_sweep_end_fails_and_none_without_50_ghz(self):
+        with self.assertRaises(figures.FigureError):
+            figures.passband(self.tables((20e9, 61.5e9)))
+        self.assertIsNone(figures.passband(self.tables((52e9, 61.5e9))))
+
+    def test_section_capacitance(self):
+        text = "* lines\n.subckt portis_lines ant tx rx vss\n.param zline=34\n.ends\n"
+        self.assertAlmostEqual(figures.section_capacitance(text), 1 / (2 * math.pi * 50e9 * 34), delta=1e-18)
+        for garbled in ("* none\n", ".param zline=34\n.param zline=36\n", ".param zline=abc\n"):
+            with self.assertRaises(figures.FigureError):
+                figures.section_capacitance(garbled)
 
 
 class TrimFigures(unittest.TestCase):
@@ -228,11 +356,17 @@ class TrimFigures(unittest.TestCase):
             portis_bench.exhaustive_code(col, vth)
 
     def test_sar_result_bits(self):
-        text = "sar_code3 = 0.01\nsar_code2 = 1.19\nsar_code1 = 1.2\nsar_code0 = 0\nsar_done = 1.2\nsar_nosat = 0\n"
+        text = "sar_code3 = 0.01\nsar_code2 = 1.19\nsar_code1 = 1.2\nsar_code0 = 0\nsar_done = 1.2\nsar_nosat = 0\nsar_fault = 0\n"
         self.assertEqual(portis_bench.sar_result(text, 1.2), (6, False))
 
+    def test_sar_result_flagged_or_unread_fault_fails(self):
+        text = "sar_code3 = 0\nsar_code2 = 0\nsar_code1 = 0\nsar_code0 = 0\nsar_done = 1.2\nsar_nosat = 0\n"
+        for tail in ("sar_fault = 1.2\n", ""):
+            with self.assertRaises(figures.FigureError):
+                portis_bench.sar_result(text + tail, 1.2)
+
     def test_sar_result_unfinished_fails(self):
-        text = "sar_code3 = 0\nsar_code2 = 1.2\nsar_code1 = 1.2\nsar_code0 = 0\nsar_done = 0\nsar_nosat = 0\n"
+        text = "sar_code3 = 0\nsar_code2 = 1.2\nsar_code1 = 1.2\nsar_code0 = 0\nsar_done = 0\nsar_nosat = 0\nsar_fault = 0\n"
         with self.assertRaises(figures.FigureError):
             portis_bench.sar_result(text, 1.2)
 
@@ -249,15 +383,16 @@ class TrimFigures(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             portis_bench.arm_figures("trim_il_sel0 = 1.4\n", "trim")
 
-    def test_tone_envelope_is_on_only_in_its_windows(self):
-        words = portis_bench.tone_envelope([(1e-9, 3e-9), (10e-9, 12e-9)]).split()
+    def test_tone_envelope_ramps_once_and_stays_on(self):
+        words = portis_bench.tone_envelope(9e-9).split()
         times, values = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
-        self.assertEqual(times, sorted(times))
-        self.assertEqual(values[0], 0.0)
-        self.assertEqual(values[-1], 0.0)
-        self.assertEqual(max(values), portis_bench.TONE_AMPLITUDE)
-        self.assertAlmostEqual(times[2], 1e-9 + portis_bench.TONE_RAMP)
-        self.assertEqual(values[times.index(10e-9)], 0.0)
+        self.assertEqual(times, [0.0, portis_bench.TONE_RAMP, 9e-9])
+        self.assertEqual(values, [0.0, portis_bench.TONE_AMPLITUDE, portis_bench.TONE_AMPLITUDE])
+
+    def test_route_windows_follow_sel(self):
+        windows = portis_bench.route_windows()
+        self.assertEqual([window[2:] for window in windows], [("tx", "rx"), ("rx", "tx"), ("tx", "rx")])
+        self.assertEqual([window[1] for window in windows], [*portis_bench.SEL_EDGES, portis_bench.TONE_STOP])
 
 
 if __name__ == "__main__":
