@@ -268,7 +268,9 @@ def transition_figures(through, across, incident, threshold, start, last=0.5e-9,
     v(rx)), from start on. incident is the tone's incident amplitude at its port. After an edge that raises sel the
     route is to rx, after one that lowers it to tx. Insertion loss has settled once it stays within
     settled_db of its mean over the last stretch before the next edge, isolation once it stays at
-    12 dB or more, and the routing margin once it stays at 9 dB or more."""
+    12 dB or more, and the routing margin once it stays at 9 dB or more. isolate_ns is the shorter time,
+    over the edges, from the new idle throw staying 12 dB down to the new route staying open, negative
+    where both throws were open."""
     for table, names in ((through, ("v(sel)", "v(tx)", "v(rx)")), (across, ("v(sel)", "v(rx)"))):
         for name in names:
             if name not in table:
@@ -296,6 +298,12 @@ def transition_figures(through, across, incident, threshold, start, last=0.5e-9,
             if not good(cycles[-1][1]):
                 raise FigureError(f"{name[:-10]} has not settled before {end:g} s")
             figures[name] = max(figures[name], (settled_after(cycles, good, edge) - edge) * 1e9)
+
+        # isolate: the new idle throw is held 12 dB down before the new route opens
+        isolated = settled_after(isolation, lambda value: value >= LIMITS["iso_db"], edge)
+        opened = settled_after(loss, lambda value: value < LIMITS["iso_db"], edge)
+        hold = (opened - isolated) * 1e9
+        figures["isolate_ns"] = hold if "isolate_ns" not in figures else min(figures["isolate_ns"], hold)
     figures["settle_ns"] = max(figures["il_settle_ns"], figures["iso_settle_ns"], figures["margin_settle_ns"])
 
     # throw to throw, every cycle of the run

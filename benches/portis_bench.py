@@ -238,6 +238,7 @@ def trim(folder, root, vdd, temp):
     ratio = printed(text, "sort_arm_ib") / ARM_DEVICES / printed(text, "sort_replica_ib")
     print(f"replica_ratio = {ratio:.6g}")
     print(f"device_edge_ma = {ratio * printed(text, 'sort_replica_ic') * 1e3:.6g}")
+    print(f"ib_device_sort_ua = {printed(text, 'sort_arm_ib') / ARM_DEVICES * 1e6:.6g}")
     print(f"ib_device_trim_ua = {ib_trim / ARM_DEVICES:.6g}")
     print(f"ib_fs_ua = {ib_full:.6g}")
     print(f"ib_trim_ua = {ib_trim:.6g}")
@@ -366,7 +367,7 @@ def transition(folder, root, vdd, temp, code, label):
         for name, value in figures.items():
             base_name, unit = name.rsplit("_", 1)
             print(f"{label}{base_name}_{step_label}_{unit} = {value:.6g}")
-    worse = {name: (min if name.endswith("_db") or name == "arm_hold_ns" else max)(figures[name] for figures in results.values())
+    worse = {name: (min if name.endswith("_db") or name in ("arm_hold_ns", "isolate_ns") else max)(figures[name] for figures in results.values())
              for name in next(iter(results.values()))}
     for name, value in worse.items():
         print(f"{label}{name} = {value:.6g}")

@@ -198,7 +198,7 @@ Review of the first circuit
      - Each arm is a column along its own edge with the port at its midpoint and the vss plane
        under the rf bus.
      - layout/portis_core.tcl; doc/layout.md
-     - closed; loop estimate 7.2 pH per arm (doc/layout.md)
+     - closed; loop estimate 10.4 pH per arm, with the rows' mutuals and via stacks (doc/layout.md, R32)
    * - R20
      - Capacitance-only extraction never sees the arm loop, so the RF rows would pass a core that
        fails.
@@ -206,7 +206,7 @@ Review of the first circuit
      - The loop inductance is estimated from the drawn geometry and enters spice/portis.sp as
        lloop_tx and lloop_rx.
      - sparam with those inductors on the extracted core
-     - closed; lloop_tx and lloop_rx of 7.2 pH from layout/loop.py on the extracted core
+     - closed; lloop_tx and lloop_rx of 10.4 pH from layout/loop.py on the extracted core
    * - R21
      - A block tuned to its own series resonance leaves the loop in the biased arm (return loss
        8.2 dB, isolation 16.6 dB with a 25 pH loop).
@@ -221,9 +221,10 @@ Review of the first circuit
      - high
      - The idle arm is held at 64 fF or less at slow, with substrate networks, loop and wiring.
      - own rows idle_arm_tx and idle_arm_rx (sparam idle_arm figures, 64 fF at most)
-     - open, out of reach; 91.3 fF at slow after three recorded layout attempts, and the blocks and
-       devices alone extract to 79 fF (doc/layout.md); rows idle_arm_tx and idle_arm_rx carry
-       out_of_reach in signoff/portis.toml and stay in signoff/pending
+     - open, out of reach as the arm's off capacitance; 94.0 fF at slow with the 10.4 pH loop
+       (91.3 fF with 7.2 pH) after three recorded layout attempts, and the blocks and devices alone
+       extract to 79 fF (doc/layout.md); rows idle_arm_tx and idle_arm_rx carry out_of_reach and
+       stay in signoff/pending; the 33 ohm lines now hold the arm (R26)
    * - R23
      - With code 0 read as full scale, a code lost between the search and the tone run no longer
        shows in any RF figure.
@@ -249,3 +250,135 @@ Review of the first circuit
      - Each decision gets the settling that it needs (doc/trim.md).
      - count of samples matching the sweep exactly, in doc/trim.md
      - closed; 2 MHz clock with a 20 ns low phase, 7 of 8 held-out samples at slow equal to the sweep against 4 of the same 8 before (doc/trim.md)
+
+Third review: the signed-off design and the plan past it
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R26
+     - Return loss set the band at its upper edge at every corner (9.58 dB at slow at 58 GHz), and
+       one 50 ohm section holds 64 fF against an idle arm of 83 to 91 fF.
+     - medium
+     - A 34 ohm quarter-wave junction section and 33 ohm throw lines whose throw end holds the
+       idle arm (doc/rf.md).
+     - sparam at three corners on the extracted core (rl_db, band_low_ghz, band_high_ghz); own rows
+       return_loss_held (12 dB), return_loss_goal (15 dB, stretch), throw_end_tx and throw_end_rx;
+       the line-end fault
+     - closed; return loss 19.21 / 19.27 / 19.33 dB (typ / slow / fast) against 9.93 / 9.58 / 10.27 dB,
+       band 33.5-61.5 / 33.5-60.5 / 35-62 GHz, insertion loss 1.88 / 1.99 / 1.81 dB (doc/rf.md)
+   * - R27
+     - Every sel edge left both arms released for about 1.5 ns, with ant reaching both throws and
+       tx seeing rx at about -6 dB.
+     - high
+     - Make before break: the new arm is enabled at once with a feed pre-charge, the old arm is
+       released by a timer from kit devices, and the stage powers up into isolate
+       (doc/transitions.md).
+     - system: throw_isolation_db (own row throw_isolation, 12 dB) through both edges at the
+       trimmed code at three corners, and arm_hold_ns; make transitions at codes 1 and 15; make
+       crossings; steer bench power-up
+     - closed; the throws stay 19.1 to 19.6 dB apart through both edges at the trimmed code, at
+       least 14.4 dB at codes 1 and 15 and 17.7 dB at the crossings (doc/transitions.md)
+   * - R28
+     - Settling was reported from the feed while the rf settled later.
+     - medium
+     - Settling is measured on the rf after each sel edge.
+     - system: il_settle_ns, iso_settle_ns, margin_settle_ns and settle_ns at 1 ps and 0.5 ps;
+       stretch row settle_goal (1 ns)
+     - closed for the measure; the goal of 1 ns is met at typ (0.96 ns) and fast (0.82 ns) and
+       missed at slow (1.18 ns) after three recorded sizings (doc/transitions.md)
+   * - R29
+     - The model had the lines built in and its settling scaled the feed by the base-current
+       ratio.
+     - medium
+     - The model takes the lines from a block run of portis_lines at the corner and its settling
+       from feed runs at every code.
+     - model bench; a copy with the line resistance doubled (doc/model.md)
+     - closed; il_error_db 0.00057 / 0.00063 / 0.00056 dB, and 0.00059 dB at typ with the line
+       resistance doubled, where the loss moves from 1.88 to 2.94 dB (doc/model.md)
+   * - R30
+     - A comparator stuck at 1 made the SAR return code 1 unflagged, and trim_en dropped for one
+       period returned a neighbouring code unflagged.
+     - high
+     - The SAR flags a comparator that reads saturated at the start edge, where the replica's
+       array is off (code 0), and leaves code 0 (full scale) with fault asserted.
+     - sar_bench cases for sat stuck at 1 and 0 and trim_en dropped; tests/test_sar_cosim.sh in
+       ngspice; the trim and system benches fail on a flagged search
+     - closed for stuck at 1 and stuck at 0 (nosat); trim_en dropped mid-search and a comparator
+       that sticks after a good result without a reset stay silent, listed in doc/logic.md
+   * - R31
+     - The documents put the replica at 1/40 of an arm device's drive; measured, the ratio is
+       about 25 to 27.
+     - medium
+     - The trim bench prints the ratio and the collector current at which an arm device stands at
+       the replica's edge, and the documents take their statements from it.
+     - trim: replica_ratio, device_edge_ma, ib_device_trim_ua (reported rows)
+     - closed; 24.7 / 27.1 / 26.9 (typ / slow / fast), 70 / 76 / 77 mA, and 95 uA a device at
+       slow against 173 uA at sort (doc/trim.md, doc/datasheet.md)
+   * - R32
+     - The loop estimate reached 7.2 pH by cancelling errors.
+     - medium
+     - Row mutuals, via stacks and the block's own inductance from the cap_rfcmim card are in the
+       estimate, and spice/portis.sp follows it.
+     - layout/loop.py, tests/test_loop.py, doc/layout.md
+     - closed; 10.4 pH per arm, above an independent solution's 7.3 to 7.4 pH, and the difference
+       is analysed in doc/layout.md; every RF figure is now made with 10.4 pH
+   * - R33
+     - The power rating checked only BVceo of the idle arm, at slow and fast and one route.
+     - medium
+     - The rating holds BVebo too; typ and sel=1 are swept; every point at half its step.
+     - make power-sweep (doc/power_handling.md)
+     - RESULT_R33
+   * - R34
+     - Magic extracts each block's Metal5 bottom plate to substrate, which cap_rfcmim already
+       models, so the idle arm is counted high.
+     - low
+     - Kept, as a conservative figure, and stated in the pending row.
+     - none
+     - open by choice; stated in signoff/pending
+   * - R35
+     - A gate sensing the new feed cannot prove saturation, so make before break must be timed.
+     - high
+     - The release is timed by a PMOS-charged capacitor, combinational with sel, and the turn-on is
+       made fast by a feed pre-charge at every code.
+     - system and make transitions (throw_isolation_db, arm_hold_ns) at codes 1, 15 and trimmed,
+       three corners; make crossings
+     - closed; isolate_ns 0.22 / 0.34 / 0.14 ns at the trimmed code, at least 0.14 ns at codes 1
+       and 15 but -0.02 ns at code 1 and slow, where the throws still stay 14.4 dB apart, and at
+       least 0.18 ns at the crossings (doc/transitions.md)
+   * - R36
+     - portis3 in isolate mode at full scale draws over 2 mW.
+     - high
+     - A drive limit in isolate.
+     - portis3 power bench
+     - not built yet; portis3 is listed in signoff/pending
+   * - R37
+     - Every mode change at three corners and two steps would add about 12 minutes to CI.
+     - medium
+     - CI runs the trimmed code through both edges at each corner; make transitions runs codes 1
+       and 15.
+     - CI time in the README
+     - closed; the system bench runs 7 ns of tone at two steps in place of 42 ns; CI time in the
+       README
+   * - R38
+     - Isolation within 0.1 dB of final cannot be measured in transient, since the saturated arm
+       drifts with the step.
+     - medium
+     - Insertion loss within 0.1 dB of the same run's last window, isolation crossing 12 dB and the
+       margin crossing 9 dB, at two steps.
+     - system
+     - closed; the three figures are printed at 1 ps and 0.5 ps and the worse counts
+   * - R39
+     - The SPDT's impedances give three throws only 12 to 15 dB of return loss.
+     - high
+     - portis3 gets impedances of its own.
+     - portis3 sparam
+     - not built yet; portis3 is listed in signoff/pending

@@ -5,7 +5,8 @@
 * slice device, as in the arm
 xq col base vss vss npn13G2 Nx=10 selft=0
 
-* base feed and array at 1/40 of one arm device's drive, so the test current stays at a few mA
+* base feed and array scaled down so the test current stays at a few mA; an arm device takes
+* 24.7 times the replica's base current at typ and sort (trim bench, replica_ratio)
 xrb feed base vss rppd w=0.5u l=76u
 xm0 feed g_n0 vdd vdd sg13_lv_pmos w=0.15u l=2.3u
 xm1a feed g_n1 vdd vdd sg13_lv_pmos w=0.15u l=2.3u

@@ -201,82 +201,83 @@ class SystemFigures(unittest.TestCase):
 INCIDENT = 0.1
 
 
-def switching(edges, made, broken, gap_db=30.0, on_db=2.0, tail_db=0.0, tail=0.0, step=1e-12, stop=12e-9):
+def switching(edges, isolated, opened, gap_db=30.0, on_db=2.0, tail_db=0.0, tail=0.0, step=1e-12, stop=12e-9):
     """A tone from ant through sel edges at the given times (the first rises, each a 100 ps ramp centred
-    on its time), and one from tx. After each edge the new route's throw rises from gap_db to on_db of
-    loss at made seconds, and the old route's falls to gap_db at broken seconds (one figure, or one per
-    edge). The new route's loss also carries tail_db that decays over tail seconds. Across, rx sits
-    gap_db below the tone, except between the two moments where neither arm holds, where it is at
-    on_db + 4 dB."""
-    broken = list(broken) if isinstance(broken, (list, tuple)) else [broken] * len(edges)
+    on its time), and one from tx. After each edge the new idle throw falls from on_db to gap_db of loss
+    at isolated seconds (one figure, or one per edge), and the new route's throw rises from gap_db to
+    on_db at opened seconds, with tail_db more that decays over tail seconds. Across, rx sits gap_db
+    below the tone, except where both routes are open, where it is at on_db + 4 dB."""
+    isolated = list(isolated) if isinstance(isolated, (list, tuple)) else [isolated] * len(edges)
     time = [index * step for index in range(int(stop / step) + 1)]
     sel, tx, rx, across = [], [], [], []
     for moment in time:
-        state, since, release = 0, None, None
+        state, since, held = 0, None, None
         for index, edge in enumerate(edges):
             if moment >= edge:
-                state, since, release = 1 - index % 2, moment - edge, broken[index]
+                state, since, held = 1 - index % 2, moment - edge, isolated[index]
         level = 1.2 * state
         for index, edge in enumerate(edges):
             if abs(moment - edge) < 0.05e-9:
-                rising = index % 2 == 0
                 share = (moment - edge) / 0.1e-9 + 0.5
-                level = 1.2 * (share if rising else 1 - share)
+                level = 1.2 * (share if index % 2 == 0 else 1 - share)
         sel.append(level)
         new, old = ("rx", "tx") if state else ("tx", "rx")
         loss = {new: gap_db, old: gap_db}
-        if since is None or since >= made:
-            loss[new] = on_db + (tail_db * math.exp(-(since - made) / tail) if since is not None and tail else 0.0)
-        if since is not None and since < release:
+        if since is None or since >= opened:
+            loss[new] = on_db + (tail_db * math.exp(-(since - opened) / tail) if since is not None and tail else 0.0)
+        if since is not None and since < held:
             loss[old] = on_db
         phase = math.sin(2 * math.pi * 50e9 * moment)
         tx.append(INCIDENT * 10 ** (-loss["tx"] / 20) * phase)
         rx.append(INCIDENT * 10 ** (-loss["rx"] / 20) * phase)
-        open_gap = since is not None and release <= since < made
-        across.append(INCIDENT * 10 ** (-((on_db + 4) if open_gap else gap_db) / 20) * phase)
+        both_open = since is not None and opened <= since < held
+        across.append(INCIDENT * 10 ** (-((on_db + 4) if both_open else gap_db) / 20) * phase)
     through = {"scale": time, "v(sel)": sel, "v(tx)": tx, "v(rx)": rx}
     return through, {"scale": time, "v(sel)": sel, "v(rx)": across}
 
 
 class TransitionFigures(unittest.TestCase):
     def test_make_before_break_known_answer(self):
-        through, across = switching((1e-9, 6e-9), made=0.2e-9, broken=0.6e-9)
+        through, across = switching((1e-9, 6e-9), isolated=0.2e-9, opened=0.6e-9)
         result = figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
+        self.assertAlmostEqual(result["iso_settle_ns"], 0.2, delta=0.03)
         self.assertAlmostEqual(result["margin_settle_ns"], 0.6, delta=0.03)
-        self.assertAlmostEqual(result["iso_settle_ns"], 0.6, delta=0.03)
-        self.assertAlmostEqual(result["il_settle_ns"], 0.2, delta=0.03)
+        self.assertAlmostEqual(result["il_settle_ns"], 0.6, delta=0.03)
         self.assertAlmostEqual(result["settle_ns"], 0.6, delta=0.03)
+        self.assertAlmostEqual(result["isolate_ns"], 0.4, delta=0.03)
         self.assertAlmostEqual(result["throw_isolation_db"], 30.0, delta=0.05)
 
     def test_break_before_make_shows_in_the_throw_isolation(self):
-        through, across = switching((1e-9, 6e-9), made=0.8e-9, broken=0.3e-9)
+        through, across = switching((1e-9, 6e-9), isolated=0.8e-9, opened=0.3e-9)
         result = figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
         self.assertAlmostEqual(result["throw_isolation_db"], 6.0, delta=0.05)
-        self.assertAlmostEqual(result["il_settle_ns"], 0.8, delta=0.03)
+        self.assertAlmostEqual(result["isolate_ns"], -0.5, delta=0.03)
+        self.assertAlmostEqual(result["iso_settle_ns"], 0.8, delta=0.03)
 
     def test_loss_settles_within_a_tenth_of_a_decibel(self):
         # 1 dB decaying over 0.5 ns falls to 0.1 dB after 0.5 ln 10 ns
-        through, across = switching((1e-9, 6e-9), made=0.1e-9, broken=0.2e-9, tail_db=1.0, tail=0.5e-9)
+        through, across = switching((1e-9, 6e-9), isolated=0.1e-9, opened=0.2e-9, tail_db=1.0, tail=0.5e-9)
         result = figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
-        self.assertAlmostEqual(result["il_settle_ns"], 0.1 + 0.5 * math.log(10), delta=0.03)
+        self.assertAlmostEqual(result["il_settle_ns"], 0.2 + 0.5 * math.log(10), delta=0.03)
 
     def test_slower_edge_counts_in_both_orders(self):
-        for broken in ((0.3e-9, 0.7e-9), (0.7e-9, 0.3e-9)):
-            through, across = switching((1e-9, 6e-9), made=0.1e-9, broken=broken)
+        for isolated in ((0.3e-9, 0.7e-9), (0.7e-9, 0.3e-9)):
+            through, across = switching((1e-9, 6e-9), isolated=isolated, opened=0.8e-9)
             result = figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
             self.assertAlmostEqual(result["iso_settle_ns"], 0.7, delta=0.03)
+            self.assertAlmostEqual(result["isolate_ns"], 0.1, delta=0.03)
 
     def test_unsettled_route_fails(self):
-        through, across = switching((1e-9, 6e-9), made=0.2e-9, broken=0.6e-9, on_db=25.0)
+        through, across = switching((1e-9, 6e-9), isolated=0.2e-9, opened=0.6e-9, on_db=25.0)
         with self.assertRaises(figures.FigureError):
             figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
 
     def test_missing_trace_or_edge_fails(self):
-        through, across = switching((1e-9, 6e-9), made=0.2e-9, broken=0.6e-9)
+        through, across = switching((1e-9, 6e-9), isolated=0.2e-9, opened=0.6e-9)
         del across["v(rx)"]
         with self.assertRaises(figures.FigureError):
             figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
-        through, across = switching((), made=0.2e-9, broken=0.6e-9)
+        through, across = switching((), isolated=0.2e-9, opened=0.6e-9)
         with self.assertRaises(figures.FigureError):
             figures.transition_figures(through, across, INCIDENT, 0.6, 0.1e-9)
 

@@ -1,25 +1,26 @@
 # PORTIS
 
-PORTIS is a single-pole double-throw transmit/receive switch macro for the antenna port of a 50 GHz transceiver in IHP SG13G2. The antenna meets two quarter-wave lines at a T-junction. Each line ends at a throw (tx, rx) that has a shunt arm of three npn13G2 devices to ground. A saturated arm shorts its throw, and the quarter wave turns that short into an open at the junction, so the signal takes the other line. Base current comes from a 4-bit binary-weighted PMOS array in triode through rppd feeds. Its code is found once at wafer sort by a successive-approximation search on a replica arm slice and a StrongARM comparator, and is then held on static pins.
+PORTIS is a single-pole double-throw transmit/receive switch macro for the antenna port of a 50 GHz transceiver in IHP SG13G2. The antenna reaches a T-junction through a quarter-wave junction section, and two quarter-wave lines leave the junction. Each line ends at a throw (tx, rx) that has a shunt arm of three npn13G2 devices to ground. A saturated arm shorts its throw, and the quarter wave turns that short into an open at the junction, so the signal takes the other line. The throw lines (33 ohm) are lower in impedance than the ports, so that the end of each line holds the idle arm's capacitance, and the junction section (34 ohm) takes the junction back to 50 ohm. Base current comes from a 4-bit binary-weighted PMOS array in triode through rppd feeds. Its code is found once at wafer sort by a successive-approximation search on a replica arm slice and a StrongARM comparator, and is then held on static pins. A sel edge makes before it breaks: the new arm is saturated before the old one is released, so the antenna is never shared by the throws.
 
 ```
-                      +------------- portis_lines --------------+
-   ant ---------------+ junction                                |
-                      |   quarter wave ------------ tx ---------+---- tx
-                      |   quarter wave ------------ rx ---------+---- rx
-                      +-----------------------------|------|----+
-                                          lloop_tx  |      |  lloop_rx (7.2 pH each)
-   +------------------------ portis_core -----------|------|--------+
-   |  portis_arm tx (3 x npn13G2, 0.15 pF cap_rfcmim blocks)       |
-   |  portis_arm rx (3 x npn13G2, 0.15 pF cap_rfcmim blocks)       |
-   |  portis_array tx, portis_array rx (15 unit PMOS, 2 dummies)    |
-   +-------------^---------------------------^----------------------+
+                      +--------------------- portis_lines ---------------------+
+   ant ---- junction section (34 ohm) ---+ junction                            |
+                                         |   quarter wave (33 ohm) -- tx ------+---- tx
+                                         |   quarter wave (33 ohm) -- rx ------+---- rx
+                      +------------------------------------------|------|------+
+                                                       lloop_tx  |      |  lloop_rx (10.4 pH each)
+   +------------------------ portis_core ------------------------|------|------+
+   |  portis_arm tx (3 x npn13G2, 0.15 pF cap_rfcmim blocks)                    |
+   |  portis_arm rx (3 x npn13G2, 0.15 pF cap_rfcmim blocks)                    |
+   |  portis_array tx, portis_array rx (15 unit PMOS, 2 dummies)                 |
+   +-------------^---------------------------^-----------------------------------+
                  | gtx_n[3:0], ftx          | grx_n[3:0], frx
-   sel, code --> portis_steer (inverters, NOR4 code-0 detect, OAI21 per bit, feed pull-downs)
+   sel, code --> portis_steer (make-before-break timers, feed pre-charge and pull-downs,
+                 power-on hold, NOR4 code-0 detect, OAI21 per bit)
 
    code, trim_en, iref --> portis_replica (slice, test current mirror, vth) --> col, vth
    clk, trim_en ---------> portis_comparator (StrongARM and SR latch) ------> sat
-   sat, clk -------------> SAR (rtl/portis_sar.sv, at sort) ----------------> code
+   sat, clk -------------> SAR (rtl/portis_sar.sv, at sort) ----------------> code, fault
 ```
 
 | sel | biased arm | route |
@@ -29,13 +30,15 @@ PORTIS is a single-pole double-throw transmit/receive switch macro for the anten
 
 The ports of the top cell (spice/portis.sp) are ant, tx, rx, vdd, vss, sel, code3 to code0, trim_en, clk, iref and sat. The supply is 1.2 V (1.08 V to 1.32 V) over 0 C to 85 C.
 
-Code 0 on the pins is read as full scale, so an unsorted die, or code pins that come up low, still routes with full drive.
+Code 0 on the pins is read as full scale, so an unsorted die, or code pins that come up low, still routes with full drive. The SAR flags a comparator that reads saturated while the replica's array is off, and a flagged die is left at code 0 (doc/logic.md).
+
+Every sel edge passes through isolate, with both throws shorted, for a hold set by a timer of kit devices, and a supply that comes up faster than about 8 ns passes through isolate too. Below about 0.85 V of vdd neither arm can be biased, so the transmitter must stay off until vdd is good (doc/transitions.md).
 
 The DC blocks carry the kit's RF model of the MIM capacitor (cap_rfcmim) in simulation and are drawn with the guard ring that makes the extraction name them so. At 50 GHz the plain cap_cmim card, an ideal capacitor, leaves out the plate and feed inductance and the substrate network, which together cost the return-loss row almost all of its margin (doc/rf.md). The feed bypass carries no 50 GHz current and stays on cap_cmim.
 
 The datasheet (doc/datasheet.md) gives the ports, operating conditions, results, trim procedure and power rating. A real-number model in SystemVerilog (model/portis_model.sv, doc/model.md) computes insertion loss, isolation, return loss, settling and the breakdown-limited power at every code and state from block runs at each corner.
 
-The core (portis_core, both arms and both arrays) is drawn in Magic by `make layout` and measures 142.4 by 63.7 um (9065 um2). Magic extracts capacitance only, so the arm loop inductance estimated from the drawing (layout/loop.py) stands in spice/portis.sp as lloop_tx and lloop_rx. The lines, the steering stage, the replica and the comparator are not drawn.
+The core (portis_core, both arms and both arrays) is drawn in Magic by `make layout` and measures 142.4 by 63.7 um (9065 um2). Magic extracts capacitance only, so the arm loop inductance estimated from the drawing (layout/loop.py, 10.4 pH with the rows' mutual inductance and the via stacks) stands in spice/portis.sp as lloop_tx and lloop_rx. The lines, the steering stage, the replica and the comparator are not drawn.
 
 ![core layout](doc/portis_core_layout.png)
 
@@ -86,9 +89,11 @@ The only rows not met are the project's own idle_arm_tx and idle_arm_rx, which t
 
 ## Use
 
-Set up and run the whole circuit at typical (the trim search through d_cosim, then sel toggled with a 50 GHz tone, then the S-parameters):
+Set up and run the whole circuit at typical (the trim search through d_cosim, then sel toggled both ways with a 50 GHz tone on ant and on tx, then the S-parameters):
 
     make typ
+
+It builds the SAR's library and the core's extraction, takes TYP_MINUTES minutes on one core of this machine, and prints each figure and each row of the two benches with its state. Rows that are not met are marked missed and are followed by signoff/pending, which gives the reason of each. It exits with 0 where the circuit ran, and with signoff's own status where a bench did not run.
 
 Run every test and the sign-off, as CI does:
 
@@ -102,7 +107,8 @@ Targets outside CI, whose results are recorded in doc/:
 |---|---|---|
 | `make layout-png` | renders doc/portis_core_layout.png from the core's GDS | doc/layout.md |
 | `make block-sweep` | sparam on the schematic core for several DC block sizes | doc/rf.md |
-| `make -j5 crossings` | the benches at the five crossings of the specification's ranges beyond its corners (CROSSINGS_BENCHES selects benches) | doc/crossings.md |
+| `make -j5 crossings` | the benches at the five crossings of the specification's ranges beyond its corners (CROSSINGS_BENCHES selects benches) | doc/crossings.md, doc/transitions.md |
+| `make transitions` | the mode changes of the system bench at codes 1 and 15 at the three corners | doc/transitions.md |
 | `make power-sweep` | the through path's transient from -10 dBm to 26 dBm at slow and fast, full scale and trimmed code, at two steps | doc/power_handling.md, doc/power_sweep.csv |
 | `make -j2 trim-heldout` | trim_mc on 40 held-out mismatch draws at typ and 40 at slow | doc/trim.md |
 | `make plots` | the datasheet's plots from the last `make signoff` and doc/power_sweep.csv (installs matplotlib from PyPI into build/venv) | doc/datasheet.md |

@@ -1,11 +1,13 @@
 # PORTIS datasheet
 
 PORTIS is a single-pole double-throw switch for the antenna port of a 50 GHz transceiver in IHP
-SG13G2. The antenna (ant) meets two quarter-wave 50 ohm lines at a T-junction, and each line ends
-at a throw (tx, rx) with a shunt arm of three npn13G2 devices (Nx = 10) to ground. The arm of the
-throw that is not in use is driven into saturation and shorts its throw. Its quarter-wave line
-turns that short into an open at the junction, so the signal passes along the other line. The
-arm at the throw in use has its base held low and loads the throw only with its off capacitance.
+SG13G2. The antenna (ant) reaches a T-junction through a quarter-wave junction section of 34 ohm,
+and two quarter-wave lines of 33 ohm leave the junction. Each line ends at a throw (tx, rx) with a
+shunt arm of three npn13G2 devices (Nx = 10) to ground. The arm of the throw that is not in use is
+driven into saturation and shorts its throw. Its quarter-wave line turns that short into an open
+at the junction, so the signal passes along the other line. The arm at the throw in use has its
+base held low and loads the throw only with its off capacitance, which the end of its 33 ohm line
+holds. A change of sel makes before it breaks, so the two throws are never joined.
 
 Each arm device reaches its throw through its own MIM DC block (0.15 pF, cap_rfcmim) and takes
 its base current through its own 1 kohm rppd feed from a 4-bit binary-weighted PMOS array in
@@ -50,12 +52,13 @@ with Q = 20 and are not drawn. The SAR is synthesisable SystemVerilog used by th
 | iref at sort | | 100 | | uA |
 | clk at sort: period, low phase at the end of each period | 500, 20 | | | ns |
 | available input power, through path | | | see Power handling | dBm |
+| transmitter power while vdd is below 1.08 V, at power-up | | | off | |
 
 ## Results
 
 The three corners are typ (tt, 1.2 V, 27 C), slow (ss MOS with wcs passives and HBT, 1.08 V,
 0 C) and fast (ff with bcs, 1.32 V, 85 C). "Extracted" means that the core comes from its drawn
-layout, extracted by Magic with capacitance and with the 7.2 pH loop estimate of each arm in
+layout, extracted by Magic with capacitance and with the 10.4 pH loop estimate of each arm in
 series, while the steering stage, replica, comparator and lines are simulated from their SPICE
 netlists. "Model" means the real-number model on block figures of that extracted core
 (doc/model.md). The runs are the benches of `signoff run signoff/portis.toml` named in the last
@@ -84,19 +87,43 @@ signoff/portis_core.toml, and the power sweep, which is `make power-sweep` outsi
 | SAR bench failures, reset unknowns, route violations | 0, 0, 0 | | | model, logic | sar_bench, sar_reset, sar_flow |
 | SAR setup slack (slow), hold slack (fast), 5% derate | 14.93 ns | | 0.197 ns | routed layout | sar_flow |
 
+## Mode changes
+
+A sel edge enables the new arm at once and pulls its feed to vdd, while the old arm stays biased
+until a timer in the steering stage has run out. Both throws are shorted for that time (isolate),
+and the new route opens once the old arm is released. Through both edges at the trimmed code the
+throws stay more than 19 dB apart at every corner (throw_isolation_db of the system bench), and
+the route is made on the rf, with insertion loss within 0.1 dB of its final value, isolation at
+12 dB or more and the routing margin at 9 dB or more, SETTLE_FIGURES after the sel crossing at
+typ, slow and fast (settle_ns, doc/transitions.md).
+
+At power-up both timers are held for about 8 ns by an RC from vdd, so a supply that rises faster
+than that passes through isolate. Below about 0.85 V neither arm can be biased at all, so both
+throws are open to ant and to each other while vdd rises. The transmitter must therefore stay off
+until vdd is good (1.08 V or more).
+
 ## Trim procedure
 
 The code is set once at wafer sort, at 1.2 V and 27 C.
 
 1. Apply vdd, set trim_en to 1 and sink 100 uA from iref. The replica sources 28 times iref
-   (2.8 mA) into its device, whose base drive is 1/40 of one arm device's at the same code.
-2. Run clk with a period of 500 ns or longer and a low phase of 20 ns at the end of each period.
-   Reset the SAR and assert start for one rising edge.
-3. After five rising edges the SAR asserts done. Read code and nosat.
-4. Set trim_en to 0, stop iref, and set the code pins to the result. A nosat die is set to 15.
+   (2.8 mA) into its device. At the same code one arm device takes 24.7 / 27.1 / 26.9 times the
+   replica's base current (typ / slow / fast process at the sort condition, replica_ratio of the
+   trim bench).
+2. Hold the SAR in reset through the high phase of the period that ends at the start edge, so that
+   the start edge sees a decision made on code 0.
+3. Run clk with a period of 500 ns or longer and a low phase of 20 ns at the end of each period.
+   Release the reset and assert start for one rising edge.
+4. After five rising edges the SAR asserts done. Read code, nosat and fault.
+5. Set trim_en to 0, stop iref, and set the code pins to the result. A nosat die is set to 15.
+   A die with fault is left at code 0, which the macro reads as full scale, and is recorded as a
+   trim failure, since its comparator read saturated with the replica's array off.
 
-The result is the least code at which the replica is saturated, so each arm device is saturated
-up to 40 times 2.8 mA of collector current at the sort condition (336 mA per arm). Over 40
+The result is the least code at which the replica is saturated, so at the sort condition each
+arm device stands at the replica's saturation edge at 70 / 76 / 77 mA of collector current
+(device_edge_ma of the trim bench, typ / slow / fast process). The held code does not hold the
+base current over supply and temperature: at slow, 1.08 V and 0 C it gives 95 uA a device
+against 173 uA at sort (ib_device_trim_ua and ib_device_sort_ua). Over 40
 mismatch samples at slow, the search agreed with an exhaustive sweep of the replica on every
 sample, and the insertion loss at the held code lay within 0.005 dB of full scale (trim_mc). Where
 the trim is skipped, code 0 on the pins gives full scale. doc/trim.md and doc/logic.md hold the
@@ -148,24 +175,31 @@ fast, and the specification's bias row is set at typ only.
 
 ## Line loss
 
-The lines are one lumped pi section each, with the series resistance of Q = 20 at 50 GHz
-(2.5 ohm). Their loss follows from that Q and is part of every RF figure above. In the through
-line alone it is 0.47 dB, more than the pi / (4 Q) neper (0.34 dB) of a distributed quarter wave
-at Q = 20, because one lumped section carries about 1.4 times the load current through its
-resistor. A line drawn with another Q changes insertion loss and isolation accordingly.
+The junction section and the throw lines are one lumped pi section each, with the series
+resistance of Q = 20 at 50 GHz (Z / 20: 1.7 ohm and 1.65 ohm). Their loss follows from that Q and
+is part of every RF figure above. The through path crosses two of them, the junction section and
+its throw line, which costs about 0.2 dB more than the one 50 ohm section of the earlier lines
+(doc/rf.md). A line drawn with another Q changes insertion loss and isolation accordingly, and
+the model takes the lines from a block run, so it follows such a change (doc/model.md).
 
 ## Stability and start-up
 
 PORTIS contains no feedback amplifier and no self-biased block. The comparator is a clocked
 latch that is reset in every cycle, and every bias comes from the code or from the bench's
-reference current. No stability or start-up figure applies.
+reference current. The steering stage starts with both release timers held discharged by its
+power-on RC, so it comes up in isolate, and its steer bench shows both feeds high 3 ns after a
+1 ns supply ramp and the deselected arm released 4 to 10 ns after vdd passes half its value, at
+the corners and the crossings (powerup_release_ns, schematic steering stage).
 
 ## Limitations
 
-- The idle arm at its throw is 91.3 fF at slow (87.0 at typ, 83.1 at fast), over the 64 fF that
-  the line's one pi section holds at its end. The line ends carry no capacitor, and return loss
-  is still met with at least 1.5 dB of margin. This row of the project is listed as unmet in
-  signoff/pending (doc/layout.md).
+- The idle arm's off capacitance at its throw is 94.0 fF at slow (89.5 at typ, 85.3 at fast),
+  over the 64 fF that a 50 ohm pi section holds. The 33 ohm throw lines hold it, with 2.5 fF to
+  spare at slow. The project's row of 64 fF stays listed as unmet in signoff/pending
+  (doc/layout.md).
+- Settling after a sel edge is 1.18 ns at slow, over the goal of 1 ns, and up to 2.3 ns at
+  code 1, where the loss follows the pre-charged feed down to the weak code's level
+  (doc/transitions.md).
 - The kit states its npn13G2 card for Vce from 0.4 to 2.0 V. A saturated arm works below that
   range, so its resistance is the card's extrapolation.
 - The kit's VBIC card models only weak avalanche of a conducting device, so breakdown of the idle

@@ -76,8 +76,32 @@ The model bench's clamp run (a 50 GHz tone into the idle arm of the steering sta
 
 ## Model bench fit of the feed time constants
 
-The rise of each arm's feed after a sel edge is not one exponential. The model's settling at full scale, built from the delay and time constant fitted between 10% and 63% of the swing, is 14 to 19% longer than the transistors' 90% settling (doc/model.md). No limit applies to settling, and the datasheet gives the transistors' figure. The fit is left as it is.
+The rise of each arm's feed after a sel edge is not one exponential. The model's settling at full scale, built from the delay and time constant fitted between 10% and 63% of the swing and scaled to other codes by the base-current ratio, was 14 to 19% longer than the transistors' 90% settling, and 20 to 25% short at code 3. The model now takes a feed run at every code and fits each feed through its 10% point and the last crossing of its settling level, which brings it within 4 ps of the transistors at full scale and at code 1 (doc/model.md).
 
 ## Saturated arm drifts in transient
 
 In ngspice's transient a saturated npn13G2 fed through 1 kohm leaves its DC operating point with no signal, and by more at finer steps. At the slow corner one arm device biased from 1.0 V through 1 kohm sits at 0.909 V on its base at DC, settles at 0.873 V at 0.5 ps and 0.858 V at 0.25 ps, and stops with 'timestep too small' at 0.1 ps. With the quasi-saturation parameter gamm of the kit's card set to zero in a copy of the card, the transient holds the DC point at every step, so the drift comes from the transient treatment of the card's epitaxial charge, and no step gives the physical value (doc/power_handling.md). Transient isolation moves with the biased arm's resistance. The RF rows are therefore judged on .sp, which has no step, and every transient figure of a saturated arm is given at its step and at half of it: the system bench's routing margin at 1 ps and 0.5 ps (the worse counts), the model bench's feed and clamp runs, the power bench, and the power sweep.
+
+## Both arms released through every sel edge
+
+The steering stage released the old arm within 50 ps of a sel edge and turned the new one on through its 1 pF feed bypass, charged by the array at the held code (about 1.2 ns of time constant at the typical trimmed code). For about 1.5 ns neither arm was biased, ant reached both throws at about -4.4 dB and tx saw rx at about -6 dB. The stage now makes before it breaks: the new arm is enabled at once and its feed is pulled to vdd by a pre-charge PMOS while the old arm is held, and the old arm is released by a timer from kit devices (doc/transitions.md).
+
+## First make-before-break timer tracked the resistor
+
+The first release timer charged 73 fF through 2.6 kohm of rppd, and the feed pre-charge was a 10 um PMOS. The new arm then saturated about 0.65 ns after the sel crossing at typ and the route was made only after about 1.15 ns, and the hold tracked the resistor's corner while the turn-on tracked the PMOS. The timer now charges its capacitor through a PMOS (3 um by 0.2 um), so that the hold tracks the pre-charge device over process, supply and temperature, and the pre-charge PMOS is 80 um with a 40 um feed pull-down (doc/transitions.md).
+
+## Tone run stopped at the half step on the sel breakpoint
+
+With sel driven by a PWL source, the tone transient at 0.5 ps stopped with 'timestep too small' in a device of the held arm at the end of the sel ramp (1.2 ns) at the slow corner, while the run at 1 ps went through. The tone benches now drive sel from a smooth source (two tanh edges of 200 ps from 10% to 90%), which sets no breakpoint, and the same deck then ran through at 0.5 ps.
+
+## Base-current probe kicked by the control edges
+
+The first measure of how long both arms carry base current through a change read -1.9 ns at slow, while the waveform showed the old arm holding for about 0.6 ns after the new one was on. The 50 GHz tone and the gate edges couple into the bases, so single tone cycles of base current jumped by tens of microamperes around each edge. The figure (arm_hold_ns) now averages the base current over each tone cycle and then over five cycles, and takes the moment after which each arm stays past half its level. At low held codes it still reads negative (-0.52 ns and -0.94 ns at two crossings), because the new arm's base current dips below half its final value when the pre-charge ends while the arm's stored charge keeps it saturated. The isolate state is therefore also read on the rf (isolate_ns, doc/transitions.md), which is positive at every corner and crossing at the trimmed code.
+
+## 34 ohm lines no longer held the slow arm
+
+The throw lines were first chosen at 34 ohm with the 7.2 pH loop estimate, where the throw end (93.6 fF) held the idle arm at every corner (91.3 fF at slow). With the loop estimate at 10.4 pH the idle arm at slow became 94.0 fF, and throw_end_tx and throw_end_rx failed by 0.37 fF. The lines are now 33 ohm (96.5 fF), with a 34 ohm junction section (doc/rf.md).
+
+## Band figure failed the whole bench when the rows missed at 50 GHz
+
+The sparam post script raised an error where the rows were not all met at 50 GHz, so under the planted line-end fault every row of the bench came out as not measured, not as missed. The band is now left out of the printed figures where there is none, with a note, and the other figures are printed, so the fault is caught as a missed return-loss row.

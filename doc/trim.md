@@ -15,7 +15,7 @@ The comparator is held in reset while clk is high and decides while it is low, s
 
 ## Replica and threshold
 
-The replica is one arm device (npn13G2, Nx=10) with a base feed and a switch array scaled to about 1/40 of the drive of one arm device, so that its saturation threshold is a few milliamperes. A PMOS mirror gated by trim_en sources 28 times iref (2.8 mA) into its collector (col), so col never rises above vdd by more than the coupling of a clock edge (col_max_v). An NMOS holds col at vss while trim_en is low. A second mirror branch sources iref into 3.5 kohm of rppd to make vth, which is bypassed by 1.0 pF against the comparator's kickback. sat is 1 when col is below vth.
+The replica is one arm device (npn13G2, Nx=10) with a base feed and a switch array scaled down from one arm device's, so that its saturation threshold is a few milliamperes. At the trimmed code and the sort condition one arm device takes 24.7, 27.1 and 26.9 times the replica's base current on the typ, slow and fast process (replica_ratio, trim bench on the extracted core), so an arm device stands at the replica's saturation edge at 70, 76 and 77 mA of collector current (device_edge_ma). At the corner's own supply and temperature the held code gives 94, 95 and 127 uA of base current a device (ib_device_trim_ua); at slow, 1.08 V and 0 C that is about half the 173 uA that the same code gives at sort (ib_device_sort_ua). A PMOS mirror gated by trim_en sources 28 times iref (2.8 mA) into its collector (col), so col never rises above vdd by more than the coupling of a clock edge (col_max_v). An NMOS holds col at vss while trim_en is low. A second mirror branch sources iref into 3.5 kohm of rppd to make vth, which is bypassed by 1.0 pF against the comparator's kickback. sat is 1 when col is below vth.
 
 The collector against code at the sort condition, from the trim bench on the schematic (`signoff sim signoff/portis.toml trim --corner typ,slow,fast --schematic`, sweep_col_N and sweep_vth):
 

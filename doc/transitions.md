@@ -1,0 +1,151 @@
+# Mode changes
+
+A sel edge moves the route from one throw to the other. The steering stage (spice/portis_steer.sp)
+makes before it breaks: the arm that will be biased is enabled at once, and the arm that is to be
+released stays biased until a timer of its own has run out. Every change therefore passes
+through isolate, with both throws shorted, and the antenna is never shared by the two throws.
+
+| figure, trimmed code, extracted core | typ | slow | fast |
+|---|---|---|---|
+| both throws 12 dB down before the new route opens (isolate_ns) | 0.22 ns | 0.34 ns | 0.14 ns |
+| route made on the rf (settle_ns) | 0.96 ns | 1.18 ns | 0.82 ns |
+
+## Circuit
+
+Each arm has an enable, en = selected | keep. The selected arm's enable follows sel through two
+inverters. keep comes from a release timer, a capacitor (cap_cmim, 7 by 7 um) that is cleared
+at once by an NMOS while its arm is selected and charged through a 3 um by 0.2 um PMOS once it
+is deselected. keep falls when the timer crosses the threshold of the next inverter. A gate that
+sensed the new feed could not prove that the new arm is saturated, since Vbe moves by about
+70 mV between 0 C and 85 C while a gate's threshold moves with vdd, so the release is timed. The
+timer charges through a PMOS, not a resistor, so that the hold tracks the PMOS that turns the
+new arm on over process, supply and temperature.
+
+The new arm's feed carries the array's 1 pF bypass, which the array at a low code would charge
+in several nanoseconds (about 7 ns at code 1, 1.08 V and 0 C). While the other arm is still
+held, an 80 um PMOS pulls the new feed to vdd, so that the arm saturates within about 0.4 ns at
+any code. When the hold ends, the pre-charge turns off and the array takes the feed to the code's
+level. The old arm's feed is pulled down by a 40 um NMOS from a NOR of its select and keep, in the
+same gate delay as its array gates turn off.
+
+At power-up both timers are held discharged by an RC of rhigh and cap_cmim (about 8 ns) through
+two NMOS clamps, so that a supply that comes up faster than that passes through isolate before
+the deselected arm is released. The steer bench brings vdd up in 1 ns with sel low and shows both
+feeds high 3 ns later (powerup_ftx, powerup_frx) and tx released 4.0 / 10.2 / 7.2 ns after vdd
+passes half its value (powerup_release_ns, fast / slow / typ, schematic steering stage). A slower
+supply comes up in the state that sel asks for, and below about 0.85 V neither arm can be
+biased, so the transmitter must stay off until vdd is good (datasheet).
+
+The stage draws no static current in either state (idd of about 10 nA in the steer bench at
+typ), since every timer sits at a rail when it has run out.
+
+## Bench
+
+The system bench (benches/portis_bench.py) runs the trim search at the sort condition and then,
+with the code held on the pins, two tone transients through a rising and a falling sel edge (1 ns
+and 4 ns, 7 ns in all), each at 1 ps and 0.5 ps:
+
+- a 50 GHz tone from 50 ohm on ant, tx and rx in 50 ohm, for the routes and the settling;
+- the same tone on tx, ant and rx in 50 ohm, for the isolation between the throws.
+
+sel is driven through 1 kohm from a smooth source with 200 ps edges, because a PWL source set a
+breakpoint at which the 0.5 ps run stopped (doc/failures.md). The tone's amplitude is taken over
+each cycle (figures.envelope). After each edge, insertion loss has settled once it stays within
+0.1 dB of its mean over the last 0.5 ns before the next edge, isolation once it stays at 12 dB or
+more, and the routing margin once it stays at 9 dB or more, each timed from the sel crossing at
+the pin. settle_ns is the slowest of the three over both edges. isolate_ns is the shorter time,
+over the edges, from the moment after which the new idle throw stays 12 dB or more down to the
+moment after which the new route stays open, so it is the isolate state seen on the rf and is
+negative where both throws were open. throw_isolation_db is the rx
+amplitude below the tone's incident wave at its worst cycle of the whole run. arm_hold_ns is the
+shorter time, over the two edges, for which both arms carry at least half their base current,
+from the base currents of the arm devices averaged over tone cycles. The worse figure of the two
+steps counts. `make transitions` runs the same transients at codes 1 and 15 without the search
+(bench transition).
+
+## Results
+
+Whole circuit with the extracted core, `signoff sim signoff/portis.toml system --corner
+typ,slow,fast`, trimmed code from the search, worse of 1 ps and 0.5 ps:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| trimmed code | 3 | 12 | 2 |
+| throw_isolation_db (own row, at least 12 dB) | 19.20 | 19.12 | 19.55 |
+| route_margin_db in the three route windows | 16.87 | 16.41 | 17.52 |
+| il_settle_ns | 0.96 | 1.18 | 0.82 |
+| iso_settle_ns | 0.44 | 0.68 | 0.32 |
+| margin_settle_ns | 0.72 | 1.12 | 0.52 |
+| settle_ns (goal under 1 ns) | 0.96 | 1.18 | 0.82 |
+| isolate_ns | 0.22 | 0.34 | 0.14 |
+| arm_hold_ns | 0.32 | 0.54 | 0.22 |
+
+The isolation between the throws never dips during a change: it rises from about 19 dB, with one
+throw shorted, to about 33 dB while both are shorted, and returns to about 19 dB once the old arm
+is released. The settling figures moved by at most 0.06 ns between the steps (il_settle_ns at
+fast, 0.76 ns at 1 ps and 0.82 ns at 0.5 ps).
+
+The goal of settling under 1 ns is met at typ and fast and missed at slow by 0.18 ns. The slow
+corner's figure is the hold, which must cover the turn-on at the fast corner with the same
+timer, plus the release of the old arm's feed and stored charge (about 0.35 ns at slow). Three
+sizings were tried on the whole circuit with the extracted core and the tone on ant, at code 15
+unless stated (decks outside the project, read from the rf envelope at 1 ps):
+
+| attempt | timer | pre-charge, pull-down | route made after the sel crossing, typ / slow / fast |
+|---|---|---|---|
+| 1 | 1.6 kohm rppd into 73 fF | 40 um, 10 um | 1.15 / 1.8 (code 1) / 0.85 ns |
+| 2 | 1 um by 0.2 um PMOS into 73 fF | 80 um, 20 um | 1.35 / over 1.35 / 0.6 ns |
+| 3 | 3 um by 0.2 um PMOS into 73 fF, larger sel buffers | 80 um, 40 um | 0.96 / 1.18 / 0.82 ns (system bench) |
+
+In attempt 1 the hold followed the resistor's corner while the turn-on followed the PMOS, and in
+attempt 2 the timer was too slow at every corner. The first cut before them, with a 2.6 kohm timer
+and a 10 um pre-charge, made the route 1.15 ns after the crossing at typ and code 1.
+
+A shorter timer would bring slow under 1 ns only by taking the hold at fast under about 0.15 ns,
+which leaves too little margin for mismatch and for the crossings, so the goal stays missed at
+slow with 1.18 ns.
+
+## Codes 1 and 15
+
+`make transitions` (bench transition of signoff/portis.toml, extracted core, worse of 1 ps and
+0.5 ps, both edges at each code):
+
+| corner, code | throw_isolation_db | route_margin_db | il / iso / margin settle (ns) | isolate_ns | arm_hold_ns |
+|---|---|---|---|---|---|
+| typ, 1 | 16.84 | 14.69 | 1.84 / 0.44 / 0.70 | 0.18 | 0.34 |
+| slow, 1 | 14.43 | 12.50 | 2.30 / 0.70 / 1.06 | -0.02 | 0.54 |
+| fast, 1 | 18.25 | 16.15 | 1.32 / 0.32 / 0.50 | 0.14 | 0.22 |
+| typ, 15 | 20.68 | 18.40 | 0.78 / 0.44 / 0.74 | 0.24 | 0.34 |
+| slow, 15 | 18.88 | 16.62 | 1.20 / 0.68 / 1.12 | 0.34 | 0.54 |
+| fast, 15 | 19.89 | 19.04 | 0.62 / 0.32 / 0.56 | 0.18 | 0.22 |
+
+The throws stay at least 14.4 dB apart through every change at both codes, so the row of 12 dB
+holds there too. At code 1 the settling of insertion loss is long (up to 2.3 ns at slow),
+because the pre-charged feed decays to the weak code's level through one array unit and the loss
+follows it by more than 0.1 dB. At code 1 and slow the steady isolation of the weakly driven arm
+is only about 14 dB, so the new idle throw passes 12 dB about when the old route opens and
+isolate_ns reads -0.02 ns, while the isolation between the throws never falls below 14.4 dB.
+
+## Crossings
+
+The system bench (and the steer bench) at the crossings of benches/crossings.toml, `make -j3
+crossings CROSSINGS_BENCHES="system steer" CROSSINGS_DIR=build/crossings_system`, extracted core,
+worse of 1 ps and 0.5 ps:
+
+| crossing | search code | throw_isolation_db | route_margin_db | settle_ns | isolate_ns | arm_hold_ns |
+|---|---|---|---|---|---|---|
+| typical, cold, low supply | 3 | 18.34 | 15.92 | 1.28 | 0.24 | -0.52 |
+| fast, hot, low supply | 2 | 18.19 | 15.85 | 1.30 | 0.18 | 0.32 |
+| slow, hot, low supply | 12 | 19.04 | 16.18 | 1.22 | 0.36 | 0.54 |
+| slow MOS, fast passives | 2 | 17.73 | 15.57 | 1.74 | 0.28 | -0.94 |
+| fast MOS, slow passives | 11 | 20.17 | 17.84 | 0.64 | 0.18 | 0.26 |
+
+Every crossing holds the isolation between the throws above 17.7 dB through both changes and
+stays in isolate on the rf for at least 0.18 ns. arm_hold_ns is negative at two crossings where
+the held code is low (2 and 3 at low supply and cold or slow MOS): when the pre-charge ends, the
+new arm's base current dips below half its final value for a few hundred picoseconds while its
+stored charge keeps it saturated (its throw stays about 19 dB down), so base current is a poor
+probe of saturation at low codes and the rf figure isolate_ns is the one to read. Settling
+exceeds 1 ns at four crossings, set by the insertion loss following the decay of the
+pre-charged feed at the low codes. The steer bench found no steering error (truth_errors 0) at
+any crossing.
