@@ -359,35 +359,6 @@ def crossing(time, values, level, start, stop, rising):
     raise FigureError(f"no crossing of {level:g} after {time[start]:g} s")
 
 
-def feed_constants(time, sel, rising_feed, falling_feed, threshold):
-    """Delay and time constant of the feed that turns on and of the feed that turns off after each sel
-    edge, as exponentials: from the sel crossing, the feed covers 10% of its swing after
-    delay + tau ln(1/0.9), and 63.2% after delay + tau. Returns one dict per edge, with the sense of the edge."""
-    edges = [index for index in range(1, len(time)) if (sel[index - 1] - threshold) * (sel[index] - threshold) < 0]
-    if not edges:
-        raise FigureError("sel never crosses its threshold")
-    bounds = edges + [len(time)]
-    found = []
-    for start, stop in zip(bounds, bounds[1:]):
-        rising = sel[start] > threshold
-        cross = crossing(time, sel, threshold, start, stop, rising)
-        # sel high biases the tx arm, whose feed is the first of the pair
-        on, off = (rising_feed, falling_feed) if rising else (falling_feed, rising_feed)
-        edge = {"sel_rising": rising}
-        for name, feed, up in (("on", on, True), ("off", off, False)):
-            first, last = feed[start - 1], feed[stop - 1]
-            if (last > first) != up or abs(last - first) < 1e-3:
-                raise FigureError(f"the {name} feed does not move after the edge at {cross:g} s")
-            ten = crossing(time, feed, first + 0.1 * (last - first), start, stop, up)
-            sixty = crossing(time, feed, first + (1 - math.exp(-1)) * (last - first), start, stop, up)
-            tau = (sixty - ten) / (1 - math.log(1 / 0.9))
-            edge[f"delay_{name}"] = ten - cross - tau * math.log(1 / 0.9)
-            edge[f"tau_{name}"] = tau
-            edge[f"level_{name}"] = last if up else first
-        found.append(edge)
-    return found
-
-
 def resample(time, values, step):
     """Values on a uniform grid of the given step from the first to the last time, by linear interpolation."""
     if len(time) != len(values) or len(time) < 2:

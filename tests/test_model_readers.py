@@ -35,17 +35,6 @@ class OnNgspiceOutput(unittest.TestCase):
         self.assertAlmostEqual(inductance / 20e-12, 1.0, places=6)
         self.assertAlmostEqual(capacitance / 0.4e-12, 1.0, places=6)
 
-    def test_feed_constants(self):
-        edges = figures.feed_constants(self.feeds["scale"], self.feeds["v(sel)"], self.feeds["v(ftx)"],
-                                       self.feeds["v(frx)"], 0.6)
-        self.assertEqual([edge["sel_rising"] for edge in edges], [True, False])
-        for edge in edges:
-            # a 1 ps step into an rc of 0.5 ns, with no delay after the midpoint of the edge
-            for name in ("on", "off"):
-                self.assertAlmostEqual(edge[f"tau_{name}"] / 0.5e-9, 1.0, delta=0.01)
-                self.assertLess(abs(edge[f"delay_{name}"]), 5e-12)
-            self.assertAlmostEqual(edge["level_on"], 1.2, places=3)
-
     def test_feed_fit(self):
         edges = model.feed_fit(self.feeds["scale"], self.feeds["v(sel)"], self.feeds["v(ftx)"], self.feeds["v(frx)"], 0.6)
         self.assertEqual([edge["sel_rising"] for edge in edges], [True, False])
@@ -237,16 +226,16 @@ class Fits(unittest.TestCase):
         sel = [0 if t < 1e-9 else 1.2 for t in time]
         flat = [0.5] * len(time)
         with self.assertRaises(FigureError):
-            figures.feed_constants(time, sel, flat, flat, 0.6)
+            model.feed_fit(time, sel, flat, flat, 0.6)
 
     def test_swapped_feeds_fail(self):
         time = [i * 1e-11 for i in range(400)]
         sel = [0 if t < 1e-9 else 1.2 for t in time]
         rising = [0 if t < 1e-9 else 0.9 * (1 - math.exp(-(t - 1e-9) / 3e-10)) for t in time]
         falling = [0.9 - value for value in rising]
-        figures.feed_constants(time, sel, rising, falling, 0.6)
+        model.feed_fit(time, sel, rising, falling, 0.6)
         with self.assertRaises(FigureError):
-            figures.feed_constants(time, sel, falling, rising, 0.6)
+            model.feed_fit(time, sel, falling, rising, 0.6)
 
     def test_feed_still_moving_fails(self):
         time = [i * 1e-11 for i in range(400)]
