@@ -72,21 +72,37 @@ def power_plot(source, target, step="0.5"):
             if float(row["step_ps"]) == float(step)]
     if not rows:
         raise FigureError(f"{source} holds no points at {step} ps")
-    figure, (gain, isolation) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
-    for corner, code in sorted({(row["corner"], row["code"]) for row in rows}):
-        points = sorted((float(row["power_dbm"]), float(row["gain_db"]), float(row["isolation_db"])) for row in rows
-                        if row["corner"] == corner and row["code"] == code)
-        style = "-" if code == "15" else "--"
-        label = f"{corner}, code {code}"
-        gain.plot([p[0] for p in points], [p[1] for p in points], color=COLOURS[corner], linestyle=style, label=label)
-        isolation.plot([p[0] for p in points], [p[2] for p in points], color=COLOURS[corner], linestyle=style, label=label)
-    gain.set_ylabel("gain (dB)")
-    isolation.set_ylabel("isolation (dB)")
-    isolation.set_xlabel("available input power (dBm)")
-    gain.set_title(f"50 GHz, ant to tx, transient at {step} ps, extracted core")
-    for axes in (gain, isolation):
-        axes.grid(True, color="0.8")
-    gain.legend(fontsize=7, loc="lower left")
+    figure, axes = plt.subplots(3, 2, sharex=True, sharey="row", figsize=(9.6, 7.8))
+    for column, sel in enumerate(("0", "1")):
+        gain, isolation, breakdown = axes[:, column]
+        sweeps = sorted({(row["corner"], row["code"]) for row in rows if row["sel"] == sel})
+        if not sweeps:
+            raise FigureError(f"{source} holds no points at sel = {sel} and {step} ps")
+        for corner, code in sweeps:
+            points = sorted((float(row["power_dbm"]), float(row["gain_db"]), float(row["isolation_db"]),
+                             float(row["idle_vce_peak_v"]), float(row["idle_veb_peak_v"])) for row in rows
+                            if row["sel"] == sel and row["corner"] == corner and row["code"] == code)
+            power = [point[0] for point in points]
+            style = "-" if code == "15" else "--"
+            colour = COLOURS[corner]
+            label = f"{corner}, code {code}"
+            gain.plot(power, [point[1] for point in points], color=colour, linestyle=style, label=label)
+            isolation.plot(power, [point[2] for point in points], color=colour, linestyle=style)
+            breakdown.plot(power, [point[3] for point in points], color=colour, linestyle=style)
+            breakdown.plot(power, [point[4] for point in points], color=colour, linestyle=style, alpha=0.5)
+        breakdown.axhline(1.4, color="0.4", linewidth=0.8)
+        breakdown.axhline(1.0, color="0.4", linewidth=0.8, linestyle=":")
+        route = "ant to tx" if sel == "0" else "ant to rx"
+        gain.set_title(f"sel = {sel}, {route}")
+        breakdown.set_xlabel("available input power (dBm)")
+        for panel in (gain, isolation, breakdown):
+            panel.grid(True, color="0.8")
+        gain.legend(fontsize=6, loc="lower left")
+    axes[0, 0].set_ylabel("gain (dB)")
+    axes[1, 0].set_ylabel("isolation (dB)")
+    axes[2, 0].set_ylabel("idle arm peak Vce, and\npeak Veb (faint) (V)")
+    figure.suptitle(f"50 GHz transient at {step} ps, extracted core; BVceo 1.4 V solid, BVebo 1.0 V dotted",
+                    fontsize=9)
     save(figure, target)
 
 

@@ -336,7 +336,9 @@ Third review: the signed-off design and the plan past it
      - medium
      - The rating holds BVebo too; typ and sel=1 are swept; every point at half its step.
      - make power-sweep (doc/power_handling.md)
-     - RESULT_R33
+     - closed for the rating; 14.8 dBm, set by BVceo at fast on both routes, with the BVebo limit
+       5.1 dB higher and typ and sel=1 swept, every point at 0.5 ps and 0.25 ps
+       (doc/power_handling.md); the real-number model still limits on BVceo alone (doc/model.md)
    * - R34
      - Magic extracts each block's Metal5 bottom plate to substrate, which cap_rfcmim already
        models, so the idle arm is counted high.

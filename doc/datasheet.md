@@ -131,29 +131,37 @@ details.
 
 ## Power handling
 
-The input power is rated at 14.8 dBm of available power at the antenna, over the corners swept.
-The rating is the lower of the input 1 dB compression point and the power at which the idle arm's
-peak Vce reaches the kit's minimum BVceo of 1.4 V, and breakdown sets it at both corners.
+The input power is rated at 14.8 dBm of available power at the antenna, on both routes and over
+the three corners. The rating is the lowest of the input 1 dB compression point, the power at
+which the idle arm's peak Vce reaches the kit's minimum BVceo of 1.4 V, and the power at which
+its peak reverse emitter-base voltage reaches the kit's minimum BVebo of 1.0 V. BVceo sets it at
+every corner, at fast with full-scale code. BVebo is reached 5.1 dB above the rating, and
+compression at 19.25 dBm or above. With the 1.6 V target of BVceo the limit would be 15.75 dBm.
 
 On the through path the idle arm sees the full swing at its throw. Each idle collector is pulled
 down on the negative half-cycle until its base-collector junction conducts, which charges its DC
-block and lifts the collector's mean, so its positive peak Vce grows with the swing. The kit's
-VBIC card models only weak avalanche of a conducting device, so no simulation shows the idle arm
-breaking down. The limit is the idle devices' peak Vce in the transient against BVceo (1.4 V
-minimum, 1.6 V target, from the kit's process specification).
+block and lifts the collector's mean, so its positive peak Vce grows with the swing. The 1 kohm
+feed does not hold the idle base at 50 GHz, and the base follows the collector below the emitter,
+which reverse biases the emitter-base junction. The kit's VBIC card models only weak avalanche of
+a conducting device, so no simulation shows the idle arm breaking down. The limits are the idle
+devices' peak Vce and peak Veb in the transient against BVceo (1.4 V minimum, 1.6 V target) and
+BVebo (1.0 V minimum, 1.6 V target) from the kit's process specification.
 
-| corner | code | small-signal gain (dB) | P1dB (dBm) | peak Vce 1.4 V at (dBm) | peak Vce 1.6 V at (dBm) | biased arm saturated up to (dBm) |
+| corner | code | small-signal gain (dB) | P1dB (dBm) | peak Vce 1.4 V at (dBm) | peak Veb 1.0 V at (dBm) | biased arm saturated up to (dBm) |
 |---|---|---|---|---|---|---|
-| slow | 15 | -1.92 / -2.00 | 21.05 / 20.91 | 15.22 / 15.50 | 16.13 / 16.45 | 22.94 / 21.73 |
-| slow | 12 (trimmed) | -1.93 / -2.01 | 21.01 / 20.80 | 15.24 / 15.57 | 16.16 / 16.52 | 22.67 / 21.31 |
-| fast | 15 | -1.59 / -1.63 | 19.63 / 19.80 | 14.81 / 14.84 | 15.74 / 15.77 | 25.23 / 24.33 |
-| fast | 2 (trimmed) | -1.68 / -1.76 | 19.46 / 19.24 | 14.93 / 15.11 | 15.87 / 16.08 | 21.87 / 20.77 |
+| typ | 15 | -1.94 / -1.99 | 20.56 / 20.60 | 14.97 / 15.05 | 20.32 / 20.37 | above 24 / 23.36 |
+| typ | 3 (trimmed) | -2.03 / -2.12 | 20.25 / 19.76 | 15.12 / 15.46 | 20.81 / 21.19 | 22.15 / 20.65 |
+| slow | 15 | -2.10 / -2.18 | 20.95 / 20.77 | 15.14 / 15.39 | 20.80 / 21.05 | 23.25 / 22.02 |
+| slow | 12 (trimmed) | -2.11 / -2.20 | 20.91 / 20.68 | 15.15 / 15.46 | 20.88 / 21.13 | 23.04 / 21.60 |
+| fast | 15 | -1.85 / -1.88 | 19.62 / 19.78 | 14.81 / 14.85 | 20.04 / 19.95 | above 24 / above 24 |
+| fast | 2 (trimmed) | -1.94 / -2.03 | 19.48 / 19.25 | 14.95 / 15.12 | 20.37 / 20.68 | 22.13 / 21.02 |
 
-Each cell gives the figure of a transient at a 0.5 ps step and at 0.25 ps, on the extracted core,
-from `make power-sweep` (doc/power_handling.md, which holds isolation, the clamp and every point
-in doc/power_sweep.csv). In transient a saturated npn13G2 drifts off its operating point by more
-at finer steps, so the biased arm's figures move with the step (doc/failures.md). The typical
-corner, the route to rx and mismatch were not swept.
+Each cell gives the figure of a transient at a 0.5 ps step and at 0.25 ps, from the transistors
+of the extracted core, in one run of `make power-sweep` (doc/power_handling.md, which holds
+isolation, the clamp, the 1.6 V targets and every point in doc/power_sweep.csv). The table gives
+the route to tx (sel = 0). The route to rx gives the same limits to within 0.01 dB. In transient
+a saturated npn13G2 drifts off its operating point by more at finer steps, so the biased arm's
+figures move with the step (doc/failures.md). Mismatch and the schematic core were not swept.
 
 The model estimates the breakdown-limited power from a clamp run on the steering stage and core
 at each corner (model bench, extracted core): 15.5, 15.5 and 15.4 dBm at 1.4 V and 16.0, 16.1 and 16.0 dBm at 1.6 V at typ, slow and fast.
@@ -161,8 +169,9 @@ At 1.4 V it lies 0.3 dB above the transient at slow (0.5 ps) and 0.6 dB above it
 rating is taken from the transient.
 
 The trim's test current is tied to this rating. At the trimmed code at slow and cold, the biased
-arm stays saturated (both junctions forward at every time point) up to 21.3 dBm, 6.1 dB above
-the slow rating, and up to 20.8 dBm at the trimmed code at fast.
+arm stays saturated (both junctions forward at every time point) up to 21.6 dBm, 6.5 dB above
+the slow rating of 15.1 dBm, and up to 20.6 dBm and 21.0 dBm at the trimmed codes at typ and
+fast.
 
 ## Bias power
 

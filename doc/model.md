@@ -170,3 +170,10 @@ The model's insertion loss moves by 0.68 dB with the fault and still follows the
 since it takes the faulted arm from its block run. In that copy the clamp run at 0.25 ps stopped
 with 'timestep too small' at the initial time point in a biased Nx=1 device, so the model figures
 above come from a run with the half-step clamp left out (doc/failures.md).
+
+## Breakdown limit
+
+The model's breakdown-limited power holds the idle arm's peak Vce against BVceo only. The idle
+emitter-base junction against BVebo is held by the transistor power sweep (doc/power_handling.md),
+where it lies 5.1 dB above the BVceo limit at every corner. The model would need the ratio of peak
+Veb to collector swing from a clamp run near 20 dBm to give it too, and that run is not made.
