@@ -71,7 +71,7 @@ Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run 
 | loss at the held code less full scale, every sample (own row, at most 0.3 dB) | | 0.0045 dB at most | | extracted | trim_mc |
 | base current spread over mismatch, full scale (sigma/mean, reported) | | 0.67% | | extracted | trim_mc |
 | base current spread over mismatch, trimmed (sigma/mean, reported) | | 2.4% | | extracted | trim_mc |
-| input power rating, lower of P1dB and the BVceo of 1.4 V (reported) | | 15.2 dBm | 14.8 dBm | extracted | make power-sweep (doc/power_handling.md) |
+| input power rating, lowest of P1dB, the BVceo of 1.4 V and the BVebo of 1.0 V, both routes (reported) | 15.0 dBm | 15.1 dBm | 14.8 dBm | extracted | make power-sweep (doc/power_handling.md) |
 | biased arm resistance at 50 GHz (own row, at most 7 ohm) | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron (portis_core) |
 | core DRC (kit deck) and LVS | 0 errors, match | | | layout | portis_core |
 | core area | 142.4 by 63.7 um, 9065 um2 | | | layout | portis_core |
@@ -93,7 +93,7 @@ Set up and run the whole circuit at typical (the trim search through d_cosim, th
 
     make typ
 
-It builds the SAR's library and the core's extraction, takes TYP_MINUTES minutes on one core of this machine, and prints each figure and each row of the two benches with its state. Rows that are not met are marked missed and are followed by signoff/pending, which gives the reason of each. It exits with 0 where the circuit ran, and with signoff's own status where a bench did not run.
+It builds the SAR's library and the core's extraction, then runs for about 11 minutes on one core (the search and the tone runs), and prints each figure and each row of the two benches with its state. Rows that are not met are marked missed and are followed by signoff/pending, which gives the reason of each. It exits with 0 where the circuit ran, and with signoff's own status where a bench did not run.
 
 Run every test and the sign-off, as CI does:
 
@@ -109,7 +109,7 @@ Targets outside CI, whose results are recorded in doc/:
 | `make block-sweep` | sparam on the schematic core for several DC block sizes | doc/rf.md |
 | `make -j5 crossings` | the benches at the five crossings of the specification's ranges beyond its corners (CROSSINGS_BENCHES selects benches) | doc/crossings.md, doc/transitions.md |
 | `make transitions` | the mode changes of the system bench at codes 1 and 15 at the three corners | doc/transitions.md |
-| `make power-sweep` | the through path's transient from -10 dBm to 26 dBm at slow and fast, full scale and trimmed code, at two steps | doc/power_handling.md, doc/power_sweep.csv |
+| `make power-sweep` | the through path's transient from -10 dBm to 24 dBm at typ, slow and fast, both routes, full scale and trimmed code, at two steps | doc/power_handling.md, doc/power_sweep.csv |
 | `make -j2 trim-heldout` | trim_mc on 40 held-out mismatch draws at typ and 40 at slow | doc/trim.md |
 | `make plots` | the datasheet's plots from the last `make signoff` and doc/power_sweep.csv (installs matplotlib from PyPI into build/venv) | doc/datasheet.md |
 

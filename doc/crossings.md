@@ -10,7 +10,25 @@ The shortest bench of each block was run once, outside CI, at the crossings that
 | slow MOS, fast passives | ss | bcs | 1.08 V | 0 C |
 | fast MOS, slow passives | ff | wcs | 1.32 V | 85 C |
 
-## Results
+## Results with the junction section and make before break
+
+The S-parameters with the 34 ohm junction section, 33 ohm lines and 10.4 pH loops, from `make -j5
+crossings CROSSINGS_BENCHES=sparam CROSSINGS_DIR=build/crossings_sparam` (extracted core):
+
+| crossing | il_db | iso_db | rl_db | band (GHz) | idle arm (fF) | throw end less idle arm (fF) |
+|---|---|---|---|---|---|---|
+| typical, cold, low supply | 1.88 | 21.7 | 19.08 | 33.5-61.5 | 89.1 | 7.3 |
+| fast, hot, low supply | 1.84 | 21.3 | 19.24 | 35-61.5 | 85.3 | 11.2 |
+| slow, hot, low supply | 2.05 | 20.5 | 19.41 | 34-60 | 95.3 | 1.2 |
+| slow MOS, fast passives | 1.80 | 21.6 | 19.00 | 35-62 | 84.2 | 12.3 |
+| fast MOS, slow passives | 2.01 | 21.3 | 19.65 | 33.5-60.5 | 95.3 | 1.2 |
+
+The 33 ohm throw end holds the idle arm at every crossing, with 1.2 fF to spare where the passives
+and the HBT are slow and hot. The mode changes at the crossings (system and steer benches) are in
+doc/transitions.md. The tables below were made before the junction section, the 10.4 pH loop
+estimate and the make-before-break steering stage, and were not rerun except as stated.
+
+## Results before the junction section
 
 RF, power and the arm, from `make -j3 crossings CROSSINGS_BENCHES="sparam power"` and `make -j3 crossings CROSSINGS_BENCHES="arm comparator steer"`. sparam and power are on the extracted core, the arm bench on the schematic arm.
 

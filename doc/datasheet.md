@@ -83,7 +83,7 @@ signoff/portis_core.toml, and the power sweep, which is `make power-sweep` outsi
 | trimmed code at sort, search against sweep | 3, 0 codes off | 12, 0 codes off | 2, 0 codes off | extracted | trim |
 | insertion loss at the held code less full scale (at most 0.3 dB) | 0.028 dB | 0.003 dB | 0.038 dB | extracted | trim |
 | trim yield, 40 mismatch samples (at least 0.95) | | 1.00 | | extracted | trim_mc |
-| input power rating, lower of P1dB and BVceo | | 15.2 dBm | 14.8 dBm | extracted | make power-sweep |
+| input power rating, lowest of P1dB, BVceo and BVebo, both routes | 15.0 dBm | 15.1 dBm | 14.8 dBm | extracted | make power-sweep |
 | SAR bench failures, reset unknowns, route violations | 0, 0, 0 | | | model, logic | sar_bench, sar_reset, sar_flow |
 | SAR setup slack (slow), hold slack (fast), 5% derate | 14.93 ns | | 0.197 ns | routed layout | sar_flow |
 
@@ -212,7 +212,8 @@ the corners and the crossings (powerup_release_ns, schematic steering stage).
 - The kit states its npn13G2 card for Vce from 0.4 to 2.0 V. A saturated arm works below that
   range, so its resistance is the card's extrapolation.
 - The kit's VBIC card models only weak avalanche of a conducting device, so breakdown of the idle
-  arm is judged from its peak Vce against BVceo, not simulated.
+  arm is judged from its peak Vce against BVceo and its peak reverse Veb against BVebo, not
+  simulated.
 - The lines are ideal lumped elements, and the only ideal elements in the macro. Every other
   resistor and capacitor is the kit's.
 - The comparator's noise is not characterised, by .noise or otherwise. Its threshold lies at
