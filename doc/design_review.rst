@@ -239,10 +239,10 @@ Review of the first circuit
      - high
      - Find the cause and fix it without weakening the design.
      - held-out samples at typ and slow, once (doc/trim.md)
-     - not reproduced; no stop in 80 held-out draws of the current design (40 at typ and 40 at
-       slow, make trim-heldout) and the sign-off's 40 at slow, every search equal to its sweep;
-       the earlier stops (10 MHz clock, former line ends) were not explained and no change is made
-       (doc/trim.md)
+     - fixed in the bench; the stop came back on sample 16 of the sign-off's 40 at slow after the
+       lines and steering stage changed, was reproduced by hand, and ran through with trap
+       integration and gmin at 1e-10 (and with gear at half the step limit) to the same code; the
+       search now uses trap, as the tone runs do (doc/failures.md); make trim-heldout was not rerun
    * - R25
      - The comparator decided 50 ns after a code step, while the replica needs about 100 ns to
        settle, so half the searches at slow ended one code high.

@@ -105,3 +105,7 @@ The throw lines were first chosen at 34 ohm with the 7.2 pH loop estimate, where
 ## Band figure failed the whole bench when the rows missed at 50 GHz
 
 The sparam post script raised an error where the rows were not all met at 50 GHz, so under the planted line-end fault every row of the bench came out as not measured, not as missed. The band is now left out of the printed figures where there is none, with a note, and the other figures are printed, so the fault is caught as a missed return-loss row.
+
+## Trim search stopped on one mismatch draw
+
+In the sign-off's trim_mc at slow, sample 16 stopped with 'timestep too small' at 2.0002 us, just after the clock edge that steps the code, in a device of the biased rx arm (gear integration, default gmin), which voided the sample and failed the yield row. The same deck, rerun by hand, stopped at the same point. With trap integration and gmin at 1e-10, as the tone runs already use, and separately with gear at a 1 ns step limit in place of 2 ns, it ran through, and both gave code 11 and the same insertion loss (1.9716 dB trimmed, 1.9671 dB at full scale). The search now runs with trap and gmin at 1e-10. This is the stop of R24 (doc/trim.md); its cause is the integration of the saturated arm across the code step, not the circuit.
