@@ -112,13 +112,14 @@ ARM_DEVICES = 3
 
 def sort_search(sweep=True):
     """Control lines: the SAR at the sort condition, then an exhaustive sweep of the replica there."""
-    # With gear the search stopped on 'timestep too small' in the biased arm at a code step on one
-    # mismatch draw at slow (sample 16 of the sign-off's seed); trap with gmin at 1e-10, as in the
-    # tone runs, runs it through, with the same code and loss as gear at half the step limit.
+    # The search stopped on 'timestep too small' in the biased arm just after a code step: with gear
+    # and a 2 ns step limit on one mismatch draw at slow, and with trap at 2 ns on the nominal slow
+    # corner. Trap with gmin at 1e-10, as in the tone runs, and a 1 ns step limit runs both through
+    # to the codes that gear gives at 1 ns, in a fraction of the time.
     lines = [
         f"alterparam vdd={SORT_VDD}", "alterparam trim=1", "alterparam run=1", "reset", f"option temp={SORT_TEMP}",
         "option method=trap gmin=1e-10",
-        f"tran 0.2n {TRIM_OFF + 20e-9:.4g} 0 2n",
+        f"tran 0.2n {TRIM_OFF + 20e-9:.4g} 0 1n",
         f"meas tran sar_code3 find v(code3) at={START + 5.5 * CLOCK_PERIOD:.4g}",
         f"meas tran sar_code2 find v(code2) at={START + 5.5 * CLOCK_PERIOD:.4g}",
         f"meas tran sar_code1 find v(code1) at={START + 5.5 * CLOCK_PERIOD:.4g}",

@@ -240,9 +240,9 @@ Review of the first circuit
      - Find the cause and fix it without weakening the design.
      - held-out samples at typ and slow, once (doc/trim.md)
      - fixed in the bench; the stop came back on sample 16 of the sign-off's 40 at slow after the
-       lines and steering stage changed, was reproduced by hand, and ran through with trap
-       integration and gmin at 1e-10 (and with gear at half the step limit) to the same code; the
-       search now uses trap, as the tone runs do (doc/failures.md); make trim-heldout was not rerun
+       lines and steering stage changed, was reproduced by hand, and runs through with trap
+       integration, gmin at 1e-10 and a 1 ns step limit, which the search now uses (trap at 2 ns
+       stopped the nominal slow search instead) (doc/failures.md); make trim-heldout was not rerun
    * - R25
      - The comparator decided 50 ns after a code step, while the replica needs about 100 ns to
        settle, so half the searches at slow ended one code high.

@@ -44,44 +44,44 @@ The core (portis_core, both arms and both arrays) is drawn in Magic by `make lay
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/portis.toml` and `signoff run signoff/portis_core.toml`), at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). In the source column, "extracted" means that the core (both arms and both arrays) is simulated from its drawn layout, extracted by Magic with capacitance (with selft=0 put back on its npn13G2 devices) and with the 7.2 pH loop estimate of each arm in series, while the steering stage, the replica, the comparator and the ideal lumped lines are simulated from their SPICE netlists. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature.
+Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/portis.toml` and `signoff run signoff/portis_core.toml`), at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). In the source column, "extracted" means that the core (both arms and both arrays) is simulated from its drawn layout, extracted by Magic with capacitance (with selft=0 put back on its npn13G2 devices) and with the 10.4 pH loop estimate of each arm in series, while the steering stage, the replica, the comparator and the ideal lumped lines are simulated from their SPICE netlists. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature.
 
 | row (limit) | typ | slow | fast | source | run |
 |---|---|---|---|---|---|
-| insertion loss at 50 GHz, worse state (at most 3.0 dB) | 1.66 dB | 1.81 dB | 1.56 dB | extracted | sparam |
-| isolation at 50 GHz, worse state (at least 12 dB) | 20.2 dB | 19.7 dB | 19.9 dB | extracted | sparam |
-| antenna return loss, 42 to 58 GHz (at least 8 dB) | 9.93 dB | 9.58 dB | 10.27 dB | extracted | sparam |
-| insertion loss, stretch (at most 2.2 dB, typ) | 1.66 dB | | | extracted | sparam |
-| isolation, stretch (at least 15 dB, typ) | 20.2 dB | | | extracted | sparam |
-| routing margin through the control pins (at least 9 dB, typ) | 18.5 dB | | | extracted | sparam |
-| routing margin with every code pin low (own row, at least 9 dB) | 18.5 dB | 17.9 dB | 18.4 dB | extracted | sparam |
-| idle arm at its throw (own row, at most 64 fF) | 87.0 fF | 91.3 fF | 83.1 fF | extracted | sparam, unmet (signoff/pending) |
-| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps steps (at least 9 dB) | 16.12 dB | 15.79 dB | 16.64 dB | extracted | system |
-| code on the pins in the tone windows at both steps against the search | 3 (3) | 12 (12) | 2 (2) | extracted | system |
-| settling after a sel edge at the trimmed code (no limit) | 2.37 ns | 1.63 ns | 1.96 ns | extracted | system |
+| insertion loss at 50 GHz, worse state (at most 3.0 dB) | 1.88 dB | 1.99 dB | 1.81 dB | extracted | sparam |
+| isolation at 50 GHz, worse state (at least 12 dB) | 21.9 dB | 21.1 dB | 21.7 dB | extracted | sparam |
+| antenna return loss, 42 to 58 GHz (at least 8 dB) | 19.21 dB | 19.26 dB | 19.33 dB | extracted | sparam |
+| return loss held (own row, at least 12 dB) and its goal (15 dB) | 19.21 dB | 19.26 dB | 19.33 dB | extracted | sparam |
+| band in which loss, isolation and return loss all meet the specification (reported) | 33.5 to 61.5 GHz | 33.5 to 60.5 GHz | 35.0 to 62.0 GHz | extracted | sparam |
+| insertion loss, stretch (at most 2.2 dB, typ) | 1.88 dB | | | extracted | sparam |
+| isolation, stretch (at least 15 dB, typ) | 21.9 dB | | | extracted | sparam |
+| routing margin through the control pins (at least 9 dB, typ) | 20.0 dB | | | extracted | sparam |
+| routing margin with every code pin low (own row, at least 9 dB) | 20.0 dB | 19.1 dB | 19.9 dB | extracted | sparam |
+| throw end of each line less the idle arm (own rows, at least 0 fF) | 7.0 fF | 2.5 fF | 11.2 fF | extracted | sparam |
+| idle arm's off capacitance at its throw (own row, at most 64 fF) | 89.5 fF | 94.0 fF | 85.3 fF | extracted | sparam, unmet (signoff/pending) |
+| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps steps (at least 9 dB) | 16.87 dB | 16.41 dB | 17.52 dB | extracted | system |
+| isolation between the throws through both sel edges, every cycle (own row, at least 12 dB) | 19.20 dB | 19.12 dB | 19.55 dB | extracted | system |
+| settling on the rf after a sel edge at the trimmed code (goal under 1 ns) | 0.96 ns | 1.18 ns | 0.82 ns | extracted | system |
+| isolate time through a sel edge, both throws 12 dB down (reported) | 0.22 ns | 0.34 ns | 0.14 ns | extracted | system |
 | bias power at full scale (at most 2 mW, typ) | 0.729 mW | | | extracted | power |
-| bias power at code 3, the typ trimmed code (reported) | 0.339 mW | | | extracted | power |
 | trim code against the exhaustive sweep (at most 1 code) | 0 | 0 | 0 | extracted | trim |
 | trimmed code at sort (1.2 V, 27 C) | 3 | 12 | 2 | extracted | trim |
-| insertion loss at the held code less full scale (at most 0.3 dB) | 0.028 dB | 0.003 dB | 0.038 dB | extracted | trim |
+| insertion loss at the held code less full scale (at most 0.3 dB) | 0.030 dB | 0.003 dB | 0.042 dB | extracted | trim |
+| arm device over replica base current at sort (reported) | 24.7 | 27.1 | 26.9 | extracted | trim |
+| collector current at which an arm device stands at the replica's edge at sort (reported) | 70 mA | 76 mA | 77 mA | extracted | trim |
 | arm base current, full scale (reported) | 607 uA | 305 uA | 1055 uA | extracted | trim |
 | arm base current, trimmed (reported) | 282 uA | 284 uA | 380 uA | extracted | trim |
-| trim yield, 40 mismatch samples (at least 0.95, slow) | | 1.00 | | extracted | trim_mc |
-| code error of every mismatch sample (own row, at most 1) | | 0 in all 40 | | extracted | trim_mc |
-| loss at the held code less full scale, every sample (own row, at most 0.3 dB) | | 0.0045 dB at most | | extracted | trim_mc |
-| base current spread over mismatch, full scale (sigma/mean, reported) | | 0.67% | | extracted | trim_mc |
-| base current spread over mismatch, trimmed (sigma/mean, reported) | | 2.4% | | extracted | trim_mc |
+TRIM_MC_ROWS
 | input power rating, lowest of P1dB, the BVceo of 1.4 V and the BVebo of 1.0 V, both routes (reported) | 15.0 dBm | 15.1 dBm | 14.8 dBm | extracted | make power-sweep (doc/power_handling.md) |
-| biased arm resistance at 50 GHz (own row, at most 7 ohm) | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron (portis_core) |
+| biased arm resistance at 50 GHz (own row, at most 7 ohm) | CORE_RON | extracted | core_ron (portis_core) |
 | core DRC (kit deck) and LVS | 0 errors, match | | | layout | portis_core |
 | core area | 142.4 by 63.7 um, 9065 um2 | | | layout | portis_core |
-| model insertion loss against the transistors, worse state (at most 0.3 dB) | 0.0056 dB | 0.0062 dB | 0.0051 dB | model and extracted | model |
-| model breakdown-limited input power at 1.4 V (reported) | 15.5 dBm | 15.5 dBm | 15.4 dBm | model | model |
+| model insertion loss against the transistors, worse state (at most 0.3 dB) | 0.0006 dB | 0.0006 dB | 0.0006 dB | model and extracted | model |
 | SAR testbench failures (at most 0) | 0 | | | logic around the model | sar_bench |
 | unknown SAR outputs after reset (at most 0) | 0 | | | logic in Icarus | sar_reset |
 | SAR route violations (at most 0) | 0 | | | routed layout | sar_flow |
-| SAR setup slack, slow, 5% derate (at least 0) | 14.93 ns | | | routed layout | sar_flow |
-| SAR hold slack, fast, 5% derate (at least 0) | 0.197 ns | | | routed layout | sar_flow |
+| SAR setup slack, slow, 5% derate, worse of the flow's and the kit's maximum RC (at least 0) | 14.63 ns | | | routed layout | sar_flow |
+| SAR hold slack, fast, 5% derate, worse of the flow's and the kit's minimum RC (at least 0) | 0.187 ns | | | routed layout | sar_flow |
 
 The trimmed codes of the 40 mismatch samples at slow are 11 (17 samples), 12 (17), 13 (5) and 14 (1), with no nosat. The planted faults are entered in the configurations and caught: an uncorrected line end (tests/faults/line_end_uncorrected.patch) fails return loss, arm devices drawn and simulated at Nx=1 (tests/faults/arm_nx1.patch) fail isolation and move the model's insertion loss (doc/model.md), a missing emitter via in the core (tests/faults/missing_emitter_via.patch) fails LVS, and an inverted comparison in the SAR (tests/faults/inverted_comparison.patch) fails the SAR's testbench.
 

@@ -108,4 +108,4 @@ The sparam post script raised an error where the rows were not all met at 50 GHz
 
 ## Trim search stopped on one mismatch draw
 
-In the sign-off's trim_mc at slow, sample 16 stopped with 'timestep too small' at 2.0002 us, just after the clock edge that steps the code, in a device of the biased rx arm (gear integration, default gmin), which voided the sample and failed the yield row. The same deck, rerun by hand, stopped at the same point. With trap integration and gmin at 1e-10, as the tone runs already use, and separately with gear at a 1 ns step limit in place of 2 ns, it ran through, and both gave code 11 and the same insertion loss (1.9716 dB trimmed, 1.9671 dB at full scale). The search now runs with trap and gmin at 1e-10. This is the stop of R24 (doc/trim.md); its cause is the integration of the saturated arm across the code step, not the circuit.
+In the sign-off's trim_mc at slow, sample 16 stopped with 'timestep too small' at 2.0002 us, just after the clock edge that steps the code, in a device of the biased rx arm (gear integration, default gmin), which voided the sample and failed the yield row. The same deck, rerun by hand, stopped at the same point. With trap integration and gmin at 1e-10, as the tone runs already use, and separately with gear at a 1 ns step limit in place of 2 ns, it ran through, and both gave code 11 and the same insertion loss (1.9716 dB trimmed, 1.9671 dB at full scale). The first fix, trap and gmin at 1e-10 at the same 2 ns step limit, stopped the search of the nominal slow corner in the system bench at 1.00017 us, again just after a code step in the biased arm. With trap, gmin at 1e-10 and a 1 ns step limit both decks ran through, to code 12 at the nominal slow corner and code 11 on sample 16, and each search took under a minute where gear took several. The search now runs so. This is the stop of R24 (doc/trim.md); its cause is the integration of the saturated arm across the code step, not the circuit.

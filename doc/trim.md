@@ -91,7 +91,7 @@ A search that stops with 'timestep too small' voids its sample. Such stops were 
 | typ | 40 | 0 | 0 in all | 3 (40) | 0.0271 to 0.0295 |
 | slow | 40 | 0 | 0 in all | 10 (1), 11 (14), 12 (19), 13 (5), 15 (1) | 0 to 0.0058 |
 
-The sample at code 15 at slow is saturated at 15 (nosat 0). A stop of this kind came back on sample 16 of the sign-off's own 40 at slow after the junction section and the make-before-break steering stage were added. It was reproduced by hand at 2.0002 us, just after a code step, in the biased arm, and the search now runs with trap integration and gmin at 1e-10, with which that draw runs through to the same code as gear at half the step limit (doc/failures.md). The held-out draws below were run before that change and were not rerun. The cause of the earlier stops was not found. With a stop rate of 1 in 20, 40 clean draws at typ would still occur about once in eight, so the runs show the stop to be rare on the current design, not absent. Neither the bench nor the design carries a change for it. A stop of the same kind did occur on the extracted core at the slow, hot, low-supply crossing, in the operating point with the code held at 85 C, because the extraction had lost the arm devices' selft=0. That one is fixed (doc/failures.md), but it cannot explain stops on the schematic, which always carried selft=0.
+The sample at code 15 at slow is saturated at 15 (nosat 0). A stop of this kind came back on sample 16 of the sign-off's own 40 at slow after the junction section and the make-before-break steering stage were added. It was reproduced by hand at 2.0002 us, just after a code step, in the biased arm, and the search now runs with trap integration, gmin at 1e-10 and a 1 ns step limit, with which that draw and the nominal slow corner run through (doc/failures.md). The held-out draws below were run before that change and were not rerun. The cause of the earlier stops was not found. With a stop rate of 1 in 20, 40 clean draws at typ would still occur about once in eight, so the runs show the stop to be rare on the current design, not absent. Neither the bench nor the design carries a change for it. A stop of the same kind did occur on the extracted core at the slow, hot, low-supply crossing, in the operating point with the code held at 85 C, because the extraction had lost the arm devices' selft=0. That one is fixed (doc/failures.md), but it cannot explain stops on the schematic, which always carried selft=0.
 
 ### Trim bench at fast over its time limit
 
