@@ -71,9 +71,13 @@ Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run 
 | collector current at which an arm device stands at the replica's edge at sort (reported) | 70 mA | 76 mA | 77 mA | extracted | trim |
 | arm base current, full scale (reported) | 607 uA | 305 uA | 1055 uA | extracted | trim |
 | arm base current, trimmed (reported) | 282 uA | 284 uA | 380 uA | extracted | trim |
-TRIM_MC_ROWS
+| trim yield, 40 mismatch samples (at least 0.95, slow) | | 1.00 | | extracted | trim_mc |
+| code error of every mismatch sample (own row, at most 1) | | 0 in 39, 1 in one | | extracted | trim_mc |
+| loss at the held code less full scale, every sample (own row, at most 0.3 dB) | | 0.0047 dB at most | | extracted | trim_mc |
+| base current spread over mismatch, full scale (sigma/mean, reported) | | 0.67% | | extracted | trim_mc |
+| base current spread over mismatch, trimmed (sigma/mean, reported) | | 2.0% | | extracted | trim_mc |
 | input power rating, lowest of P1dB, the BVceo of 1.4 V and the BVebo of 1.0 V, both routes (reported) | 15.0 dBm | 15.1 dBm | 14.8 dBm | extracted | make power-sweep (doc/power_handling.md) |
-| biased arm resistance at 50 GHz (own row, at most 7 ohm) | CORE_RON | extracted | core_ron (portis_core) |
+| biased arm resistance at 50 GHz (own row, at most 7 ohm) | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron (portis_core) |
 | core DRC (kit deck) and LVS | 0 errors, match | | | layout | portis_core |
 | core area | 142.4 by 63.7 um, 9065 um2 | | | layout | portis_core |
 | model insertion loss against the transistors, worse state (at most 0.3 dB) | 0.0006 dB | 0.0006 dB | 0.0006 dB | model and extracted | model |
@@ -83,9 +87,9 @@ TRIM_MC_ROWS
 | SAR setup slack, slow, 5% derate, worse of the flow's and the kit's maximum RC (at least 0) | 14.63 ns | | | routed layout | sar_flow |
 | SAR hold slack, fast, 5% derate, worse of the flow's and the kit's minimum RC (at least 0) | 0.187 ns | | | routed layout | sar_flow |
 
-The trimmed codes of the 40 mismatch samples at slow are 11 (17 samples), 12 (17), 13 (5) and 14 (1), with no nosat. The planted faults are entered in the configurations and caught: an uncorrected line end (tests/faults/line_end_uncorrected.patch) fails return loss, arm devices drawn and simulated at Nx=1 (tests/faults/arm_nx1.patch) fail isolation and move the model's insertion loss (doc/model.md), a missing emitter via in the core (tests/faults/missing_emitter_via.patch) fails LVS, and an inverted comparison in the SAR (tests/faults/inverted_comparison.patch) fails the SAR's testbench.
+The trimmed codes of the 40 mismatch samples at slow are 11 (14 samples), 12 (20) and 13 (6), with no nosat and no flagged comparator. One sample (24) ended one code above its exhaustive sweep (12 against 11), which the row allows, and the other 39 equal their sweep. The planted faults are entered in the configurations and caught: an uncorrected line end (tests/faults/line_end_uncorrected.patch) fails return loss, arm devices drawn and simulated at Nx=1 (tests/faults/arm_nx1.patch) fail isolation and move the model's insertion loss (doc/model.md), a missing emitter via in the core (tests/faults/missing_emitter_via.patch) fails LVS, and an inverted comparison in the SAR (tests/faults/inverted_comparison.patch) fails the SAR's testbench.
 
-The only rows not met are the project's own idle_arm_tx and idle_arm_rx, which three recorded layout attempts and the analysis in doc/layout.md show out of reach with these blocks and devices. They carry out_of_reach and stand in signoff/pending, which CI prints.
+The only rows not met are the project's own idle_arm_tx and idle_arm_rx, the arm's off capacitance against the 64 fF of a 50 ohm section, which three recorded layout attempts (doc/idle_arm/) and the analysis in doc/layout.md show out of reach with these blocks and devices. They carry out_of_reach and stand in signoff/pending, which CI prints; the 33 ohm lines hold the same arm (throw_end_tx and throw_end_rx). The goal of settling under 1 ns after a sel edge is missed at slow (1.18 ns) and is printed as a stretch row (doc/transitions.md). portis_macro (the drawn steering stage, replica, comparator and macro cell) and portis3 are listed in signoff/pending as not built yet.
 
 ## Use
 
@@ -133,4 +137,4 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys and 
 
 ## CI time
 
-Three whole runs of .ci/run on clean clones of the present code took 1427 s, 1595 s and 1973 s (24 to 33 minutes) on 8 cores, so the 30 minutes aimed at is met on some runs and missed on others. Most of it is the 40 mismatch samples of trim_mc, each of which runs a 3.5 us search transient of the whole circuit at the 2 MHz sort clock (doc/trim.md), and the system bench, whose tone runs at two steps at three corners. The run before the model, the logic benches and the second tone step were added took 1975 s.
+A whole run of .ci/run on a clean clone of the present code took 692 s (11.5 minutes) on 8 cores, within the 30 minutes aimed at. The trim search runs with trap integration at a 1 ns step limit (doc/failures.md), which takes each of the 40 mismatch searches of trim_mc under a minute, and the system bench runs 7 ns of tone at two steps in place of 42 ns. Earlier runs of the previous design took 1427 s to 1973 s.

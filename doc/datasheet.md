@@ -67,25 +67,24 @@ signoff/portis_core.toml, and the power sweep, which is `make power-sweep` outsi
 
 | figure (limit) | typ | slow | fast | source | run |
 |---|---|---|---|---|---|
-| insertion loss at 50 GHz, worse state, full scale (at most 3.0 dB) | 1.66 dB | 1.81 dB | 1.56 dB | extracted | sparam |
-| isolation at 50 GHz, worse state, full scale (at least 12 dB) | 20.2 dB | 19.7 dB | 19.9 dB | extracted | sparam |
-| antenna return loss, 42 to 58 GHz (at least 8 dB) | 9.93 dB | 9.58 dB | 10.27 dB | extracted | sparam |
-| routing margin, selected over idle throw (at least 9 dB) | 18.5 dB | 17.9 dB | 18.4 dB | extracted | sparam |
-| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps (at least 9 dB) | 16.12 dB | 15.79 dB | 16.64 dB | extracted | system |
-| settling after a sel edge at the trimmed code (no limit) | 2.37 ns (code 3) | 1.63 ns (code 12) | 1.96 ns (code 2) | extracted | system |
-| insertion loss, model against transistors (at most 0.3 dB) | 0.006 dB | 0.006 dB | 0.005 dB | model | model |
-| insertion loss at code 1, model | 1.74 dB | 1.91 dB | 1.63 dB | model | model |
-| isolation at code 1, model | 19.3 dB | 18.4 dB | 19.3 dB | model | model |
+| insertion loss at 50 GHz, worse state, full scale (at most 3.0 dB) | 1.88 dB | 1.99 dB | 1.81 dB | extracted | sparam |
+| isolation at 50 GHz, worse state, full scale (at least 12 dB) | 21.9 dB | 21.1 dB | 21.7 dB | extracted | sparam |
+| antenna return loss, 42 to 58 GHz (at least 8 dB) | 19.21 dB | 19.26 dB | 19.33 dB | extracted | sparam |
+| band in which all three rows above are met | 33.5 to 61.5 GHz | 33.5 to 60.5 GHz | 35.0 to 62.0 GHz | extracted | sparam |
+| routing margin, selected over idle throw (at least 9 dB) | 20.0 dB | 19.1 dB | 19.9 dB | extracted | sparam |
+| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps (at least 9 dB) | 16.87 dB | 16.41 dB | 17.52 dB | extracted | system |
+| isolation between the throws through both sel edges (at least 12 dB) | 19.20 dB | 19.12 dB | 19.55 dB | extracted | system |
+| settling on the rf after a sel edge at the trimmed code (goal under 1 ns) | 0.96 ns (code 3) | 1.18 ns (code 12) | 0.82 ns (code 2) | extracted | system |
+| insertion loss, model against transistors (at most 0.3 dB) | 0.0006 dB | 0.0006 dB | 0.0006 dB | model | model |
 | biased arm resistance at 50 GHz, full scale | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron |
-| idle arm at its throw (project target 64 fF, unmet) | 87.0 fF | 91.3 fF | 83.1 fF | extracted | sparam |
+| idle arm's off capacitance at its throw (project target 64 fF, unmet) | 89.5 fF | 94.0 fF | 85.3 fF | extracted | sparam |
 | bias power, full scale (at most 2 mW) | 0.729 mW | | | extracted | power |
-| bias power at code 3, the typ trimmed code | 0.339 mW | | | extracted | power |
 | trimmed code at sort, search against sweep | 3, 0 codes off | 12, 0 codes off | 2, 0 codes off | extracted | trim |
-| insertion loss at the held code less full scale (at most 0.3 dB) | 0.028 dB | 0.003 dB | 0.038 dB | extracted | trim |
+| insertion loss at the held code less full scale (at most 0.3 dB) | 0.030 dB | 0.003 dB | 0.042 dB | extracted | trim |
 | trim yield, 40 mismatch samples (at least 0.95) | | 1.00 | | extracted | trim_mc |
 | input power rating, lowest of P1dB, BVceo and BVebo, both routes | 15.0 dBm | 15.1 dBm | 14.8 dBm | extracted | make power-sweep |
 | SAR bench failures, reset unknowns, route violations | 0, 0, 0 | | | model, logic | sar_bench, sar_reset, sar_flow |
-| SAR setup slack (slow), hold slack (fast), 5% derate | 14.93 ns | | 0.197 ns | routed layout | sar_flow |
+| SAR setup slack (slow), hold slack (fast), 5% derate, worse of two RC extractions | 14.63 ns | | 0.187 ns | routed layout | sar_flow |
 
 ## Mode changes
 
@@ -94,7 +93,7 @@ until a timer in the steering stage has run out. Both throws are shorted for tha
 and the new route opens once the old arm is released. Through both edges at the trimmed code the
 throws stay more than 19 dB apart at every corner (throw_isolation_db of the system bench), and
 the route is made on the rf, with insertion loss within 0.1 dB of its final value, isolation at
-12 dB or more and the routing margin at 9 dB or more, SETTLE_FIGURES after the sel crossing at
+12 dB or more and the routing margin at 9 dB or more, 0.96, 1.18 and 0.82 ns after the sel crossing at
 typ, slow and fast (settle_ns, doc/transitions.md).
 
 At power-up both timers are held for about 8 ns by an RC from vdd, so a supply that rises faster
