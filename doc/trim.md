@@ -59,12 +59,11 @@ trim_mc runs the same search, replica sweep and arm measurements on each mismatc
 
 | trimmed code | samples |
 |---|---|
-| 11 | 17 |
-| 12 | 17 |
-| 13 | 5 |
-| 14 | 1 |
+| 11 | 14 |
+| 12 | 20 |
+| 13 | 6 |
 
-No sample asserted nosat, every sample matched its sweep (code_error 0), and il_delta_db was at most 0.0045 dB.
+No sample asserted nosat or fault, and il_delta_db was at most 0.0047 dB. 39 samples matched their sweep, and sample 24 ended one code high (12 against a sweep of 11), which the row (at most one code) allows. In the previous sign-off run, with gear integration at a 2 ns step limit in the search and before the junction section and the make-before-break steering stage, every sample matched its sweep (codes 11 to 14). Whether the one-code difference comes from the integration method or from the changed circuit was not separated.
 
 ## Failures
 
