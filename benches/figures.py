@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the PORTIS benches, from what their decks wrote in the run folder."""
 
-import bisect
 import math
 import os
 import re
@@ -292,17 +291,18 @@ def transition_figures(through, across, incident, threshold, start, last=0.5e-9,
         if not final:
             raise FigureError(f"no whole cycle in the last {last:g} s before {end:g} s")
         final = sum(final) / len(final)
+        settled = {}
         for name, cycles, good in (("il_settle_ns", loss, lambda value: abs(value - final) <= settled_db),
                                    ("iso_settle_ns", isolation, lambda value: value >= LIMITS["iso_db"]),
                                    ("margin_settle_ns", margin, lambda value: value >= MARGIN_DB)):
             if not good(cycles[-1][1]):
                 raise FigureError(f"{name[:-10]} has not settled before {end:g} s")
-            figures[name] = max(figures[name], (settled_after(cycles, good, edge) - edge) * 1e9)
+            settled[name] = settled_after(cycles, good, edge)
+            figures[name] = max(figures[name], (settled[name] - edge) * 1e9)
 
         # isolate: the new idle throw is held 12 dB down before the new route opens
-        isolated = settled_after(isolation, lambda value: value >= LIMITS["iso_db"], edge)
         opened = settled_after(loss, lambda value: value < LIMITS["iso_db"], edge)
-        hold = (opened - isolated) * 1e9
+        hold = (opened - settled["iso_settle_ns"]) * 1e9
         figures["isolate_ns"] = hold if "isolate_ns" not in figures else min(figures["isolate_ns"], hold)
     figures["settle_ns"] = max(figures["il_settle_ns"], figures["iso_settle_ns"], figures["margin_settle_ns"])
 
@@ -383,8 +383,9 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     kind = argv[1]
     if kind == "sparam":
-        figures = sparam_figures({state: read_table(folder / f"sparam_sel{state}.txt") for state in STATES})
-        band = passband({state: read_table(folder / f"sparam_sel{state}.txt") for state in STATES})
+        tables = {state: read_table(folder / f"sparam_sel{state}.txt") for state in STATES}
+        figures = sparam_figures(tables)
+        band = passband(tables)
         if band is None:
             print("note: the rows are not all met at 50 GHz, so no band is printed", file=sys.stderr)
         else:

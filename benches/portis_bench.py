@@ -114,8 +114,8 @@ def sort_search(sweep=True):
     """Control lines: the SAR at the sort condition, then an exhaustive sweep of the replica there."""
     # The search stopped on 'timestep too small' in the biased arm just after a code step: with gear
     # and a 2 ns step limit on one mismatch draw at slow, and with trap at 2 ns on the nominal slow
-    # corner. Trap with gmin at 1e-10, as in the tone runs, and a 1 ns step limit runs both through
-    # to the codes that gear gives at 1 ns, in a fraction of the time.
+    # corner. Trap with gmin at 1e-10, as in the tone runs, and a 1 ns step limit runs both through,
+    # to code 11 on that draw (as gear at 1 ns) and 12 at slow (as gear at 2 ns), in a fraction of the time.
     lines = [
         f"alterparam vdd={SORT_VDD}", "alterparam trim=1", "alterparam run=1", "reset", f"option temp={SORT_TEMP}",
         "option method=trap gmin=1e-10",
@@ -240,10 +240,11 @@ def trim(folder, root, vdd, temp):
         raise FigureError(f"the arms saw code {sorted(seen)} where the search gave {code}")
     # one arm device against the replica at sort, and the collector current at which that device
     # stands where the replica stands at the test current
-    ratio = printed(text, "sort_arm_ib") / ARM_DEVICES / printed(text, "sort_replica_ib")
+    device_sort = printed(text, "sort_arm_ib") / ARM_DEVICES
+    ratio = device_sort / printed(text, "sort_replica_ib")
     print(f"replica_ratio = {ratio:.6g}")
     print(f"device_edge_ma = {ratio * printed(text, 'sort_replica_ic') * 1e3:.6g}")
-    print(f"ib_device_sort_ua = {printed(text, 'sort_arm_ib') / ARM_DEVICES * 1e6:.6g}")
+    print(f"ib_device_sort_ua = {device_sort * 1e6:.6g}")
     print(f"ib_device_trim_ua = {ib_trim / ARM_DEVICES:.6g}")
     print(f"ib_fs_ua = {ib_full:.6g}")
     print(f"ib_trim_ua = {ib_trim:.6g}")
@@ -298,8 +299,8 @@ def sel_source(vdd):
 
 
 def arm_base(netlist, port):
-    """ngspice expression of the summed base current of the arm at one throw of the core."""
-    return " + ".join(ARM_BASE.format(path=path) for path, _ in arm_devices(netlist, "portis_core", "xdut.xcore", port))
+    """ngspice vectors of the base currents of the arm devices at one throw of the core."""
+    return [ARM_BASE.format(path=path) for path, _ in arm_devices(netlist, "portis_core", "xdut.xcore", port)]
 
 
 def arm_hold(table, threshold, share=0.5, frequency=TONE_FREQUENCY, span=5):
@@ -351,12 +352,11 @@ def transition(folder, root, vdd, temp, code, label):
             control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
             control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
                         "option method=trap gmin=1e-10",
-                        "save v(sel) v(tx) v(rx) v(code3) v(code2) v(code1) v(code0) "
-                        + " ".join(term.strip() for arm in ("tx", "rx") for term in base[arm].split("+")),
+                        "save v(sel) v(tx) v(rx) v(code3) v(code2) v(code1) v(code0) " + " ".join(base["tx"] + base["rx"]),
                         f"tran {step:.4g} {TONE_STOP:.4g} 0 {step:.4g}",
                         *(f"meas tran tone_code{bit}_w{index} find v(code{bit}) at={(start + stop) / 2:.6g}"
                           for index, (start, stop, _, _) in enumerate(windows) for bit in range(4)),
-                        f"let ib_tx = {base['tx']}", f"let ib_rx = {base['rx']}",
+                        f"let ib_tx = {' + '.join(base['tx'])}", f"let ib_rx = {' + '.join(base['rx'])}",
                         "linearize v(sel) v(tx) v(rx) ib_tx ib_rx",
                         f"wrdata {name}.txt v(sel) v(tx) v(rx) ib_tx ib_rx"]
             tone = simulate(folder, name, deck(root, control, tone_ports(port, tone_envelope(TONE_STOP)), sel_source(vdd), vdd))
