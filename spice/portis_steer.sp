@@ -1,4 +1,4 @@
-* portis_steer: arm enables, array gates with code 0 read as full scale, and feed pull-downs
+* portis_steer: make-before-break arm enables, feed pre-charge and pull-downs, power-on hold, array gates with code 0 read as full scale
 
 .subckt portis_steer vdd vss sel code3 code2 code1 code0 gtx_n3 gtx_n2 gtx_n1 gtx_n0
 + grx_n3 grx_n2 grx_n1 grx_n0 ftx frx
