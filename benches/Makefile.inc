@@ -36,6 +36,23 @@ transitions: cosim extract
 		> $(TRANSITIONS_DIR)/transitions.txt 2>&1; \
 		status=$$?; cat $(TRANSITIONS_DIR)/transitions.txt; exit $$status
 
+# every sel pulse and run of back-to-back edges at the three corners, outside CI (doc/transitions.md)
+PULSES_DIR := build/pulses
+.PHONY: pulses
+pulses: cosim extract
+	mkdir -p $(PULSES_DIR)
+	signoff sim $(CONFIG) pulses --corner typ,slow,fast -j 3 --out $(PULSES_DIR)/run \
+		> $(PULSES_DIR)/pulses.txt 2>&1; \
+		status=$$?; cat $(PULSES_DIR)/pulses.txt; exit $$status
+
+# human-body pulse into ant at the three corners, outside CI (doc/esd.md)
+ESD_DIR := build/esd
+.PHONY: esd
+esd: extract
+	mkdir -p $(ESD_DIR)
+	signoff sim $(CONFIG) esd --corner typ,slow,fast -j 2 --out $(ESD_DIR)/run > $(ESD_DIR)/esd.txt 2>&1; \
+		status=$$?; cat $(ESD_DIR)/esd.txt; exit $$status
+
 # power handling of the through path, outside CI (doc/power_handling.md)
 .PHONY: power-sweep
 power-sweep: cosim extract
@@ -66,3 +83,14 @@ trim-heldout-typ trim-heldout-slow: trim-heldout-%: cosim extract
 	signoff sim $(CONFIG) trim_mc --corner $* --samples $(HELDOUT_SAMPLES) --seed $(HELDOUT_SEED) -j $(HELDOUT_JOBS) \
 		--out $(HELDOUT_DIR)/$* > $(HELDOUT_DIR)/$*.txt 2>&1; \
 		status=$$?; tail -n 5 $(HELDOUT_DIR)/$*.txt; exit $$status
+
+# the macro set for pads of 0 to 110 fF, each with the pad itself 15% either side, outside CI (doc/rf.md);
+# the antenna end of the junction section holds 96.5 fF, so the last point is past what it absorbs
+PAD_SWEEP_DIR := build/pad_sweep
+PAD_SWEEP_CPAD ?= 0,20f,40f,61f,80f,96f,110f
+.PHONY: pad-sweep
+pad-sweep: cosim extract
+	mkdir -p $(PAD_SWEEP_DIR)
+	signoff sim $(CONFIG) sparam --corner typ,slow,fast --at cpad=$(PAD_SWEEP_CPAD) -j 3 --out $(PAD_SWEEP_DIR)/run \
+		> $(PAD_SWEEP_DIR)/pad_sweep.txt 2>&1; \
+		status=$$?; grep -E '^sparam ' $(PAD_SWEEP_DIR)/pad_sweep.txt; exit $$status

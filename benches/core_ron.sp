@@ -31,7 +31,9 @@ set num_threads=1
 sp lin 1 50e9 50e9
 let impedance = 50*(1 + s_1_1)/(1 - s_1_1)
 let ron = real(impedance)
+let xon = imag(impedance)
 echo "ron_ohm = $&ron"
+echo "xon_ohm = $&xon"
 destroy all
 
 * tx idle, seen at its throw

@@ -10,6 +10,8 @@ from pathlib import Path
 FREQUENCY = 50e9
 BAND = (42e9, 58e9)
 STATES = (0, 1)
+# the pad at ant at 15% under its nominal, at it and 15% over (benches/sparam.sp)
+PAD_SPREADS = {"low": "0.85", "nominal": "1", "high": "1.15"}
 # the specification's rows at every frequency of the printed band
 LIMITS = {"il_db": 3.0, "iso_db": 12.0, "rl_db": 8.0}
 # routing margin by which a route counts as made
@@ -96,6 +98,20 @@ def sparam_figures(tables):
         rl.append(min(band))
         margin.append(idle - selected)
     return {"il_db": max(il), "iso_db": min(iso), "rl_db": min(rl), "route_margin_db": min(margin)}
+
+
+def worst_spread(spreads):
+    """Worst of each figure over the pad's spread: the highest loss and the lowest of the others, and the
+    narrowest band, which is missing where any spread has none."""
+    if not spreads:
+        raise FigureError("no pad spread was run")
+    worst = {"il_db": max(figures["il_db"] for figures in spreads.values())}
+    for name in ("iso_db", "rl_db", "route_margin_db"):
+        worst[name] = min(figures[name] for figures in spreads.values())
+    if all("band_low_ghz" in figures for figures in spreads.values()):
+        worst["band_low_ghz"] = max(figures["band_low_ghz"] for figures in spreads.values())
+        worst["band_high_ghz"] = min(figures["band_high_ghz"] for figures in spreads.values())
+    return worst
 
 
 def passband(tables):
@@ -306,13 +322,66 @@ def transition_figures(through, across, incident, threshold, start, last=0.5e-9,
         figures["isolate_ns"] = hold if "isolate_ns" not in figures else min(figures["isolate_ns"], hold)
     figures["settle_ns"] = max(figures["il_settle_ns"], figures["iso_settle_ns"], figures["margin_settle_ns"])
 
-    # throw to throw, every cycle of the run
-    across_time = across["scale"]
-    cycles = envelope(across_time, across["v(rx)"], start, across_time[-1])
-    figures["throw_isolation_db"] = min(20 * math.log10(incident / amplitude) for _, amplitude in cycles)
-    if len(edge_times(across_time, across["v(sel)"], threshold)) != len(edges):
+    figures["throw_isolation_db"] = throw_isolation(across, incident, start)
+    if len(edge_times(across["scale"], across["v(sel)"], threshold)) != len(edges):
         raise FigureError("the two runs do not hold the same sel edges")
     return figures
+
+
+def throw_isolation(across, incident, start):
+    """rx below the incident tone on tx at the worst whole cycle from start on, from a run with the tone on
+    tx (across: v(rx))."""
+    if "v(rx)" not in across:
+        raise FigureError("v(rx) is missing from the waveform")
+    cycles = envelope(across["scale"], across["v(rx)"], start, across["scale"][-1])
+    return min(20 * math.log10(incident / amplitude) for _, amplitude in cycles)
+
+
+def supply_edges(table, threshold, before=0.3e-9, lead=0.05e-9, span=2e-9):
+    """Supply current drawn through each sel edge above its mean over the before seconds that end lead
+    before the crossing: the highest peak and the largest charge over span from lead before the crossing
+    (or to the next edge), over the edges. From v(sel) and supply, the current out of the supply."""
+    for name in ("v(sel)", "supply"):
+        if name not in table:
+            raise FigureError(f"{name} is missing from the waveform")
+    time, current = table["scale"], table["supply"]
+    edges = [moment for moment, _ in edge_times(time, table["v(sel)"], threshold)]
+    peak, charge = None, None
+    for index, edge in enumerate(edges):
+        stop = min(edge + span, edges[index + 1] - lead if index + 1 < len(edges) else time[-1])
+        quiet = [value for moment, value in zip(time, current) if edge - lead - before <= moment < edge - lead]
+        if len(quiet) < 2 or time[0] > edge - lead - before:
+            raise FigureError(f"too little time before the edge at {edge:g} s")
+        steady = sum(quiet) / len(quiet)
+        points = [(moment, value - steady) for moment, value in zip(time, current) if edge - lead <= moment <= stop]
+        if len(points) < 2:
+            raise FigureError(f"no samples after the edge at {edge:g} s")
+        area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+        highest = max(value for _, value in points)
+        peak = highest if peak is None else max(peak, highest)
+        charge = area if charge is None else max(charge, area)
+    return peak, charge
+
+
+def both_released(table, start, share=0.1, frequency=FREQUENCY):
+    """Time in whole tone cycles from start on during which both arms carry less than share of their
+    largest cycle-averaged base current there (ib_tx, ib_rx), from uniform samples."""
+    for name in ("ib_tx", "ib_rx"):
+        if name not in table:
+            raise FigureError(f"{name} is missing from the waveform")
+    time = table["scale"]
+    per_cycle = round(1 / (frequency * (time[1] - time[0])))
+    first = max(0, math.ceil((start - time[0]) / (time[1] - time[0]) - 1e-6))
+    count = (len(time) - first) // per_cycle
+    if count < 1:
+        raise FigureError("no whole tone cycle")
+    averages = {name: [sum(table[name][first + cycle * per_cycle:first + (cycle + 1) * per_cycle]) / per_cycle
+                       for cycle in range(count)] for name in ("ib_tx", "ib_rx")}
+    largest = {name: max(values) for name, values in averages.items()}
+    if not all(value > 0 for value in largest.values()):
+        raise FigureError("an arm never carries base current")
+    released = sum(1 for cycle in range(count) if all(averages[name][cycle] < share * largest[name] for name in averages))
+    return released / frequency
 
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -383,19 +452,27 @@ def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     kind = argv[1]
     if kind == "sparam":
-        tables = {state: read_table(folder / f"sparam_sel{state}.txt") for state in STATES}
-        figures = sparam_figures(tables)
-        band = passband(tables)
-        if band is None:
-            print("note: the rows are not all met at 50 GHz, so no band is printed", file=sys.stderr)
-        else:
-            figures.update({"band_low_ghz": band[0] / 1e9, "band_high_ghz": band[1] / 1e9})
+        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+        figures = {}
+        spreads = {}
+        for spread, scale in PAD_SPREADS.items():
+            tables = {state: read_table(folder / f"sparam_pad{scale}_sel{state}.txt") for state in STATES}
+            spreads[spread] = sparam_figures(tables)
+            band = passband(tables)
+            if band is None:
+                print(f"note: with the pad {spread}, the rows are not all met at 50 GHz, so no band is printed", file=sys.stderr)
+            else:
+                spreads[spread].update({"band_low_ghz": band[0] / 1e9, "band_high_ghz": band[1] / 1e9})
+            for name, value in spreads[spread].items():
+                base, unit = name.rsplit("_", 1)
+                figures[f"{base}_pad_{spread}_{unit}"] = value
+        figures.update(worst_spread(spreads))
         unsorted = sparam_figures({state: read_table(folder / f"sparam_code0_sel{state}.txt") for state in STATES})
         figures.update({f"code0_{name}": value for name, value in unsorted.items()})
+        figures["stub_loss_db"] = max(printed(log, f"stub_loss_sel{state}_db") for state in STATES)
 
         # what the throw end of its section holds, against the idle arm that the deck measured
         held = section_capacitance(Path("spice/portis_lines.sp").read_text()) * 1e15
-        log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
         figures["throw_end_ff"] = held
         for state in STATES:
             figures[f"throw_end_spare_sel{state}_ff"] = held - printed(log, f"idle_arm_sel{state}_ff")

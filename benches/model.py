@@ -73,7 +73,11 @@ xcore tx rx vdd 0 gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx fr
 
 WHOLE = CONTROL.replace("{dut}", """\
 .include {root}/spice/portis.sp
-xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis""") + """
+.param cpad=61f
+xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis cpad={{cpad}}""") + """
+* the pad at ant, outside the macro, at the nominal that the macro gives up
+cpadant ant 0 {{cpad}}
+
 * trim circuits idle
 vtrim trim_src 0 0
 xrtrim trim_src trim_en 0 rppd w=1u l=3.7u
@@ -94,7 +98,11 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 LINES = """\
 .include {header}
 .include {netlist}
-xlines ant tx rx 0 portis_lines
+.param cpad=61f
+xlines ant tx rx 0 portis_lines cpad={{cpad}}
+
+* the pad at ant, as in the whole circuit's runs, so that the network is the one that they see
+cpadant ant 0 {{cpad}}
 
 * ports
 vant ant 0 dc 0 ac 1 portnum 1 z0 50

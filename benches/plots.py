@@ -28,7 +28,7 @@ def magnitude_db(values):
 def sparam_plot(target):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        table = read_table(RUN / "sparam" / corner / "sparam_sel0.txt")
+        table = read_table(RUN / "sparam" / corner / "sparam_pad1_sel0.txt")
         frequency = [f / 1e9 for f in table["scale"]]
         colour = COLOURS[corner]
         axes.plot(frequency, magnitude_db(table["s_2_1"]), color=colour, label=f"S21 selected, {corner}")
@@ -37,7 +37,7 @@ def sparam_plot(target):
     axes.axvspan(42, 58, color="0.9", zorder=0)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("magnitude (dB)")
-    axes.set_title("S-parameters, sel = 0, full-scale code, extracted core")
+    axes.set_title("S-parameters, sel = 0, full-scale code, nominal pad, extracted core")
     axes.grid(True, color="0.8")
     axes.legend(fontsize=6, ncol=3, loc="lower center")
     save(figure, target)

@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import (FigureError, STATES, crossing, edge_times, printed, read_table, system_figures,  # noqa: E402
-                     transition_figures)
+from figures import (FigureError, STATES, both_released, edge_times, printed, read_table, supply_edges,  # noqa: E402
+                     system_figures, throw_isolation, transition_figures)
 from netlist import arm_devices, device_paths  # noqa: E402
 from simulation import simulate  # noqa: E402
 
@@ -34,15 +34,27 @@ TONE_STOP = 7e-9
 ROUTE_WINDOW = 1e-9
 SAMPLE = 1e-12
 TRANSITION_CODES = (1, 15)
+# sel pulses and runs of three back-to-back edges, each (kind, width or spacing), with faster edges
+# where 200 ps would not reach the rails; the route is judged over the last nanosecond
+PULSE_CASES = (("pulse", 100e-12), ("pulse", 250e-12), ("pulse", 500e-12), ("pulse", 1e-9),
+               ("edges", 150e-12), ("edges", 400e-12), ("edges", 1e-9))
+PULSE_EDGE = 50e-12
+PULSE_START = 1e-9
+PULSE_LEAD = 0.2e-9
+PULSE_SETTLE = 2.5e-9
+SYSTEM_PULSE = ("pulse", 250e-12)
 
 CIRCUIT = """\
 .include {header}
 .include {netlist}
 .include {root}/spice/portis.sp
 
-.param trim=1 sel=0 set3=0 set2=0 set1=0 set0=0 run=1
+.param trim=1 sel=0 set3=0 set2=0 set1=0 set0=0 run=1 cpad=61f
 vdd vdd 0 {{vdd}}
-xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
+xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis cpad={{cpad}}
+
+* the pad at ant, outside the macro, at the nominal that the macro gives up
+cpadant ant 0 {{cpad}}
 
 * sort controls through 1 kohm, 200 ps edges
 * the comparator decides only in the clock's short low phase at the end of each period,
@@ -289,13 +301,14 @@ def route_windows():
     return [(stop - ROUTE_WINDOW, stop, *(("tx", "rx") if index % 2 == 0 else ("rx", "tx"))) for index, stop in enumerate(stops)]
 
 
-def sel_source(vdd):
-    """sel low, raised at the first edge and lowered at the second, as tanh edges of 200 ps from 10% to 90%.
+def sel_source(vdd, edges=SEL_EDGES, edge=SEL_EDGE):
+    """sel low, then through each edge in turn (rising first), as tanh edges of edge from 10% to 90%.
     A smooth source sets no breakpoints, at which the saturated arm stopped with 'timestep too small' at
     the half step."""
-    rise, fall = SEL_EDGES
-    return (f"bsel sel_src 0 v = {vdd} * 0.5 * (tanh((time - {rise + SEL_EDGE / 2:.6g}) / {SEL_EDGE / 2.2:.6g})"
-            f" - tanh((time - {fall + SEL_EDGE / 2:.6g}) / {SEL_EDGE / 2.2:.6g}))")
+    width = edge / 2.2
+    terms = "".join(f" {'+' if index % 2 == 0 else '-'} tanh((time - {moment + edge / 2:.6g}) / {width:.6g})"
+                    for index, moment in enumerate(edges))
+    return f"bsel sel_src 0 v = {vdd} * 0.5 * ({len(edges) % 2}{terms})"
 
 
 def arm_base(netlist, port):
@@ -337,58 +350,111 @@ def arm_hold(table, threshold, share=0.5, frequency=TONE_FREQUENCY, span=5):
     return shortest
 
 
-def transition(folder, root, vdd, temp, code, label):
-    """The tone through both sel edges at the held code, at two steps: once from ant, for the routes and
-    settling, and once from tx, for the isolation between the throws. Figures of the worse step."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    base = {arm: arm_base(netlist, arm) for arm in ("tx", "rx")}
-    windows = route_windows()
-    results = {}
-    for step in (SAMPLE, SAMPLE / 2):
-        step_label = f"{step * 1e12:g}ps".replace(".", "p")
-        tables = {}
-        for port in ("ant", "tx"):
-            name = f"{label}{port}_{step_label}"
-            control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
-            control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
-                        "option method=trap gmin=1e-10",
-                        "save v(sel) v(tx) v(rx) v(code3) v(code2) v(code1) v(code0) " + " ".join(base["tx"] + base["rx"]),
-                        f"tran {step:.4g} {TONE_STOP:.4g} 0 {step:.4g}",
-                        *(f"meas tran tone_code{bit}_w{index} find v(code{bit}) at={(start + stop) / 2:.6g}"
-                          for index, (start, stop, _, _) in enumerate(windows) for bit in range(4)),
-                        f"let ib_tx = {' + '.join(base['tx'])}", f"let ib_rx = {' + '.join(base['rx'])}",
-                        "linearize v(sel) v(tx) v(rx) ib_tx ib_rx",
-                        f"wrdata {name}.txt v(sel) v(tx) v(rx) ib_tx ib_rx"]
-            tone = simulate(folder, name, deck(root, control, tone_ports(port, tone_envelope(TONE_STOP)), sel_source(vdd), vdd))
-            held = pin_codes(tone, len(windows), vdd)
-            if any(pins != code for pins in held):
-                raise FigureError(f"the pins held code {held} at {step_label} where {code} was set")
-            tables[port] = read_table(folder / f"{name}.txt")
-        figures = system_figures(tables["ant"], windows)
-        figures.update(transition_figures(tables["ant"], tables["tx"], TONE_AMPLITUDE / 2, vdd / 2, TONE_RAMP))
-        figures["arm_hold_ns"] = arm_hold(tables["ant"], vdd / 2) * 1e9
-        results[step_label] = figures
+def tone_runs(folder, root, vdd, temp, code, name, edges, stop, windows, step, base):
+    """The tone from ant and from tx through the given sel edges at one step, with the code held, as tables
+    of v(sel), v(tx), v(rx) and both arms' base current; the pins must hold the code in every window."""
+    step_label = f"{step * 1e12:g}ps".replace(".", "p")
+    edge = SEL_EDGE if min((later - earlier for earlier, later in zip(edges, edges[1:])), default=1) > 2 * SEL_EDGE else PULSE_EDGE
+    tables = {}
+    for port in ("ant", "tx"):
+        run = f"{name}{port}_{step_label}"
+        control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "alterparam run=0"] + set_code(code)
+        control += [f"alterparam vdd={vdd}", "alterparam trim=0", "reset", f"option temp={temp}",
+                    "option method=trap gmin=1e-10",
+                    "save v(sel) v(tx) v(rx) v(code3) v(code2) v(code1) v(code0) i(vdd) " + " ".join(base["tx"] + base["rx"]),
+                    f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                    *(f"meas tran tone_code{bit}_w{index} find v(code{bit}) at={(start + end) / 2:.6g}"
+                      for index, (start, end, _, _) in enumerate(windows) for bit in range(4)),
+                    f"let ib_tx = {' + '.join(base['tx'])}", f"let ib_rx = {' + '.join(base['rx'])}",
+                    "let supply = -i(vdd)",
+                    "linearize v(sel) v(tx) v(rx) ib_tx ib_rx supply",
+                    f"wrdata {run}.txt v(sel) v(tx) v(rx) ib_tx ib_rx supply"]
+        tone = simulate(folder, run, deck(root, control, tone_ports(port, tone_envelope(stop)), sel_source(vdd, edges, edge), vdd))
+        held = pin_codes(tone, len(windows), vdd)
+        if any(pins != code for pins in held):
+            raise FigureError(f"the pins held code {held} in {run} where {code} was set")
+        tables[port] = read_table(folder / f"{run}.txt")
+    return step_label, tables
+
+
+def arm_bases(netlist):
+    return {arm: arm_base(netlist, arm) for arm in ("tx", "rx")}
+
+
+def print_steps(label, results, lowest=("arm_hold_ns", "isolate_ns")):
+    """Each step's figures, then the worse over the steps: the lower of a figure in dB or of those named
+    in lowest, the higher of the others."""
     for step_label, figures in results.items():
         for name, value in figures.items():
             base_name, unit = name.rsplit("_", 1)
             print(f"{label}{base_name}_{step_label}_{unit} = {value:.6g}")
-    worse = {name: (min if name.endswith("_db") or name in ("arm_hold_ns", "isolate_ns") else max)(figures[name] for figures in results.values())
+    worse = {name: (min if name.endswith("_db") or name in lowest else max)(figures[name] for figures in results.values())
              for name in next(iter(results.values()))}
     for name, value in worse.items():
         print(f"{label}{name} = {value:.6g}")
+    return worse
 
 
-def system(folder, root, vdd, temp):
-    silent = tone_ports("ant", "0 0")
+def transition(folder, root, vdd, temp, code, label):
+    """The tone through both sel edges at the held code, at two steps: once from ant, for the routes and
+    settling, and once from tx, for the isolation between the throws. Figures of the worse step."""
+    base = arm_bases(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    windows = route_windows()
+    results = {}
+    for step in (SAMPLE, SAMPLE / 2):
+        step_label, tables = tone_runs(folder, root, vdd, temp, code, label, SEL_EDGES, TONE_STOP, windows, step, base)
+        figures = system_figures(tables["ant"], windows)
+        figures.update(transition_figures(tables["ant"], tables["tx"], TONE_AMPLITUDE / 2, vdd / 2, TONE_RAMP))
+        figures["arm_hold_ns"] = arm_hold(tables["ant"], vdd / 2) * 1e9
+        peak, charge = supply_edges(tables["ant"], vdd / 2)
+        figures["edge_peak_ma"], figures["edge_charge_pc"] = peak * 1e3, charge * 1e12
+        results[step_label] = figures
+    print_steps(label, results)
 
-    # search at the sort condition, with the tone off
+
+def pulse_edges(case):
+    """sel edges of a case: a pulse of the given width, or three edges that far apart."""
+    kind, width = case
+    return tuple(PULSE_START + index * width for index in range(2 if kind == "pulse" else 3))
+
+
+def pulse(folder, root, vdd, temp, code, case):
+    """The tone through one sel pulse or one run of back-to-back edges at the held code, from ant and from tx,
+    at two steps: the isolation between the throws at every cycle, the route at the end, and how long both
+    arms were released together."""
+    kind, width = case
+    label = f"{kind}{width * 1e12:.0f}ps_"
+    base = arm_bases(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    edges = pulse_edges(case)
+    stop = edges[-1] + PULSE_SETTLE
+    selected, idle = ("rx", "tx") if len(edges) % 2 else ("tx", "rx")
+    windows = [(stop - ROUTE_WINDOW, stop, selected, idle)]
+    results = {}
+    for step in (SAMPLE, SAMPLE / 2):
+        step_label, tables = tone_runs(folder, root, vdd, temp, code, label, edges, stop, windows, step, base)
+        figures = system_figures(tables["ant"], windows)
+        figures["throw_isolation_db"] = throw_isolation(tables["tx"], TONE_AMPLITUDE / 2, TONE_RAMP)
+        # the bases kick as the tone ramps in after the operating point, so the count starts
+        # PULSE_LEAD before the first edge
+        figures["released_ns"] = both_released(tables["ant"], edges[0] - PULSE_LEAD) * 1e9
+        results[step_label] = figures
+    return print_steps(label, results, lowest=())
+
+
+def search(folder, root, vdd):
+    """The search at the sort condition with the tone off; the code that it found."""
     control = ["set num_threads=1"] + sort_search(sweep=False)
-    text = simulate(folder, "search", deck(root, control, silent, "vsel sel_src 0 0", vdd))
+    text = simulate(folder, "search", deck(root, control, tone_ports("ant", "0 0"), "vsel sel_src 0 0", vdd))
     code, nosat = sar_result(text, SORT_VDD)
     print(f"sar_code = {code}")
     print(f"sar_nosat = {int(nosat)}")
     print(f"col_max_v = {printed(text, 'col_max'):.6g}")
     print(f"vth_max_v = {printed(text, 'vth_max'):.6g}")
+    return code
+
+
+def system(folder, root, vdd, temp):
+    code = search(folder, root, vdd)
 
     # The tone transients are further ngspice runs with the code held on the pins, as after sort.
     # They stopped on 'timestep too small' in the saturated arm with gear, and with trap at the
@@ -396,15 +462,30 @@ def system(folder, root, vdd, temp):
     # more at finer steps, so the tone runs at two steps and the worse figure counts.
     transition(folder, root, vdd, temp, code, "")
 
+    # the sel pulse nearest the release timer
+    figures = pulse(folder, root, vdd, temp, code, SYSTEM_PULSE)
+    print(f"pulse_isolation_db = {figures['throw_isolation_db']:.6g}")
+    print(f"pulse_route_margin_db = {figures['route_margin_db']:.6g}")
+    print(f"pulse_released_ns = {figures['released_ns']:.6g}")
+
 
 def transitions(folder, root, vdd, temp):
     for code in TRANSITION_CODES:
         transition(folder, root, vdd, temp, code, f"code{code}_")
 
 
+def pulses(folder, root, vdd, temp):
+    """Every sel pulse and back-to-back case at the trimmed code, after the search."""
+    code = search(folder, root, vdd)
+    worst = [pulse(folder, root, vdd, temp, code, case) for case in PULSE_CASES]
+    print(f"pulse_isolation_db = {min(figures['throw_isolation_db'] for figures in worst):.6g}")
+    print(f"pulse_route_margin_db = {min(figures['route_margin_db'] for figures in worst):.6g}")
+    print(f"pulse_released_ns = {max(figures['released_ns'] for figures in worst):.6g}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("trim", "trim_mc", "system", "transition"):
-        raise FigureError("usage: portis_bench.py trim|trim_mc|system|transition")
+    if len(argv) != 2 or argv[1] not in ("trim", "trim_mc", "system", "transition", "pulses"):
+        raise FigureError("usage: portis_bench.py trim|trim_mc|system|transition|pulses")
     folder = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd().resolve()
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
@@ -412,6 +493,8 @@ def main(argv):
         system(folder, root, vdd, temp)
     elif argv[1] == "transition":
         transitions(folder, root, vdd, temp)
+    elif argv[1] == "pulses":
+        pulses(folder, root, vdd, temp)
     else:
         trim(folder, root, vdd, temp)
 

@@ -1,8 +1,10 @@
 PORTIS bias power, both states, at full-scale code and at code 3, trim idle
 .include spice/portis.sp
 
+.param cpad=61f
 vdd vdd 0 {vdd}
-xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
+xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis cpad={cpad}
+cpadant ant 0 {cpad}
 
 * sel rises at 100 ns, 100 ps edge, through 1 kohm
 vsel sel_src 0 pwl(0 0 100n 0 100.1n {vdd})

@@ -57,8 +57,12 @@ PORTIS power sweep, sel {sel}, {label} code {code}, {power_dbm:+.1f} dBm availab
 .include {netlist}
 .include {root}/spice/portis.sp
 
+.param cpad=61f
 vdd vdd 0 {{vdd}}
-xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
+xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis cpad={{cpad}}
+
+* the pad at ant, outside the macro, at the nominal that the macro gives up
+cpadant ant 0 {{cpad}}
 
 * trim circuits idle
 vtrim trim_src 0 0

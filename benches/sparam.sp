@@ -1,9 +1,13 @@
-PORTIS S-parameters, both states, at full-scale code and at code 0
+PORTIS S-parameters, both states, with the pad at its nominal and 15% either side, at full-scale code and at code 0
 .include spice/portis.sp
 
-.param sel=0 coded=1
+.param sel=0 coded=1 cpad=61f pad=1
 vdd vdd 0 {vdd}
-xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis
+xdut ant tx rx vdd 0 sel code3 code2 code1 code0 trim_en clk iref sat portis cpad={cpad}
+
+* the pad at ant, outside the macro, an ideal capacitor because the kit's bondpad card is empty;
+* the macro gives up the nominal cpad, and the pad itself moves by pad about it
+cpadant ant 0 {pad*cpad}
 
 * control pins through 1 kohm
 vsel sel_src 0 {sel*vdd}
@@ -35,11 +39,32 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .control
 set wr_singlescale
 set wr_vecnames
+foreach spread 0.85 1 1.15
+  alterparam pad=$spread
+  foreach state 0 1
+    alterparam sel=$state
+    reset
+    sp lin 121 20e9 80e9
+    wrdata sparam_pad{$spread}_sel{$state}.txt s_1_1 s_2_1 s_3_1
+    destroy all
+  end
+end
+
+* power taken by the esd stub against the power that reaches the selected throw, nominal pad
+alterparam pad=1
 foreach state 0 1
   alterparam sel=$state
   reset
-  sp lin 121 20e9 80e9
-  wrdata sparam_sel{$state}.txt s_1_1 s_2_1 s_3_1
+  ac lin 1 50e9 50e9
+  if $state eq 0
+    let through = v(tx)
+  else
+    let through = v(rx)
+  end
+  let stub = 0.5*real(v(xdut.xlines.junction)*conj(i(l.xdut.xlines.lstub)))
+  let delivered = 0.5*mag(through)^2/50
+  let stub_loss = 10*log10(1 + stub/delivered)
+  echo "stub_loss_sel{$state}_db = $&stub_loss"
   destroy all
 end
 

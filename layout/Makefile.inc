@@ -37,4 +37,13 @@ $(EXTRACTED_SELFT): $(LAYOUT_GDS) layout/selft.py signoff/portis_core.toml
 doc/portis_core_layout.png: $(LAYOUT_GDS) layout/render.py
 	SOURCE_GDS=$< OUTPUT_PNG=$@ WIDTH=800 klayout -zz -r layout/render.py
 
+# the kit's 80 um bond pad extracted to substrate, the default of cpad, outside CI (doc/rf.md)
+PAD_DIR := $(LAYOUT_DIR)/pad
+.PHONY: pad-cap
+pad-cap:
+	rm -rf $(PAD_DIR)
+	mkdir -p $(PAD_DIR)
+	cd $(PAD_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/pad.tcl) < /dev/null > magic.log 2>&1
+	awk '$$1 ~ /^C/ && $$3 == "sub" { value = $$4 } END { if (value == "") exit 1; print "pad to substrate: " value }' $(PAD_DIR)/portis_pad.spice
+
 .DEFAULT_GOAL := $(layout_saved_goal)

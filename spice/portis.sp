@@ -1,7 +1,9 @@
 * portis: 50 GHz spdt antenna switch macro
 
-.subckt portis ant tx rx vdd vss sel code3 code2 code1 code0 trim_en clk iref sat
-xlines ant tx rx vss portis_lines
+.subckt portis ant tx rx vdd vss sel code3 code2 code1 code0 trim_en clk iref sat cpad=61f metal=0
+* cpad: the nominal capacitance of the pad that ant meets, given up by the antenna end of the lines;
+* metal=1: the lines' dc resistance in place of their 50 GHz loss, for pulse benches
+xlines ant tx rx vss portis_lines cpad={cpad} metal={metal}
 xcore tx_arm rx_arm vdd vss gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_core
 xsteer vdd vss sel code3 code2 code1 code0 gtx_n3 gtx_n2 gtx_n1 gtx_n0 grx_n3 grx_n2 grx_n1 grx_n0 ftx frx portis_steer
 xreplica vdd vss trim_en code3 code2 code1 code0 iref col vth portis_replica

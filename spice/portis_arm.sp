@@ -9,8 +9,9 @@ xq1 c1 b1 vss vss npn13G2 Nx=10 selft=0
 xq2 c2 b2 vss vss npn13G2 Nx=10 selft=0
 xq3 c3 b3 vss vss npn13G2 Nx=10 selft=0
 
-* dc blocks on the rf model, 0.15 pF each, sized so that block, its share of the arm loop and
-* the saturated device resonate in series near 50 GHz
+* dc blocks on the rf model, 0.15 pF each; the biased arm stays capacitive at 50 GHz (3.48 -
+* j5.79 ohm at typ, extracted, core_ron; -j2.52 with the 10.4 pH loop), so block, loop and device
+* resonate above the band, because larger blocks would add to the idle arm (doc/rf.md)
 xcb1 rf c1 vss cap_rfcmim w=10u l=10u wfeed=3u
 xcb2 rf c2 vss cap_rfcmim w=10u l=10u wfeed=3u
 xcb3 rf c3 vss cap_rfcmim w=10u l=10u wfeed=3u

@@ -292,6 +292,128 @@ class TransitionFigures(unittest.TestCase):
             self.assertAlmostEqual(portis_bench.arm_hold(table, 0.6), broken - made, delta=25e-12)
 
 
+class PulseFigures(unittest.TestCase):
+    def test_throw_isolation_is_the_worst_cycle(self):
+        through, across = switching((1e-9, 6e-9), isolated=0.8e-9, opened=0.3e-9)
+        self.assertAlmostEqual(figures.throw_isolation(across, INCIDENT, 0.1e-9), 6.0, delta=0.05)
+        through, across = switching((1e-9, 6e-9), isolated=0.2e-9, opened=0.6e-9)
+        self.assertAlmostEqual(figures.throw_isolation(across, INCIDENT, 0.1e-9), 30.0, delta=0.05)
+
+    def test_throw_isolation_missing_trace_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.throw_isolation({"scale": [0.0, 1e-12]}, INCIDENT, 0.0)
+
+    @staticmethod
+    def bases(tx_off, rx_on, stop=4e-9):
+        """tx biased until tx_off, rx from rx_on, each with a tone on its base current."""
+        time = [index * 1e-12 for index in range(int(stop / 1e-12) + 1)]
+        tone = [60e-6 * math.sin(2 * math.pi * 50e9 * t) for t in time]
+        return {"scale": time,
+                "ib_tx": [(3e-4 if t < tx_off else 1e-6) + w for t, w in zip(time, tone)],
+                "ib_rx": [(2e-4 if t >= rx_on else 1e-6) - w for t, w in zip(time, tone)]}
+
+    def test_both_released_known_answer_and_overlap(self):
+        self.assertAlmostEqual(figures.both_released(self.bases(1e-9, 1.5e-9), 0.0), 0.5e-9, delta=25e-12)
+        self.assertEqual(figures.both_released(self.bases(1.5e-9, 1e-9), 0.0), 0.0)
+
+    def test_both_released_counts_from_start(self):
+        table = self.bases(1e-9, 1.5e-9)
+        table["ib_tx"][:100] = [0.0] * 100
+        self.assertAlmostEqual(figures.both_released(table, 0.8e-9), 0.5e-9, delta=25e-12)
+        self.assertEqual(figures.both_released(table, 1.6e-9), 0.0)
+
+    def test_both_released_missing_or_dead_fails(self):
+        table = self.bases(1e-9, 1.5e-9)
+        del table["ib_rx"]
+        with self.assertRaises(figures.FigureError):
+            figures.both_released(table, 0.0)
+        table = self.bases(1e-9, 1.5e-9)
+        table["ib_rx"] = [0.0] * len(table["scale"])
+        with self.assertRaises(figures.FigureError):
+            figures.both_released(table, 0.0)
+
+
+class SupplyEdges(unittest.TestCase):
+    @staticmethod
+    def table(pulses, stop=6e-9, step=1e-12, steady=0.6e-3):
+        """sel rising at 1 ns and falling at 4 ns; after each edge a square pulse of current (height, width)."""
+        time = [index * step for index in range(int(stop / step) + 1)]
+        sel = [1.2 if 1e-9 <= moment < 4e-9 else 0.0 for moment in time]
+        current = []
+        for moment in time:
+            value = steady
+            for edge, (height, width) in zip((1e-9, 4e-9), pulses):
+                if edge <= moment < edge + width:
+                    value += height
+            current.append(value)
+        return {"scale": time, "v(sel)": sel, "supply": current}
+
+    def test_known_peak_and_charge(self):
+        peak, charge = figures.supply_edges(self.table(((10e-3, 0.1e-9), (10e-3, 0.1e-9))), 0.6)
+        self.assertAlmostEqual(peak, 10e-3, places=9)
+        self.assertAlmostEqual(charge, 1e-12, delta=0.02e-12)
+
+    def test_larger_edge_counts_in_both_orders(self):
+        for pulses in (((20e-3, 0.1e-9), (5e-3, 0.1e-9)), ((5e-3, 0.1e-9), (20e-3, 0.1e-9))):
+            peak, charge = figures.supply_edges(self.table(pulses), 0.6)
+            self.assertAlmostEqual(peak, 20e-3, places=9)
+            self.assertAlmostEqual(charge, 2e-12, delta=0.04e-12)
+
+    def test_missing_current_or_edge_fails(self):
+        table = self.table(((10e-3, 0.1e-9), (10e-3, 0.1e-9)))
+        del table["supply"]
+        with self.assertRaises(figures.FigureError):
+            figures.supply_edges(table, 0.6)
+        table = self.table(((10e-3, 0.1e-9), (10e-3, 0.1e-9)))
+        table["v(sel)"] = [0.0] * len(table["scale"])
+        with self.assertRaises(figures.FigureError):
+            figures.supply_edges(table, 0.6)
+
+
+class SelSource(unittest.TestCase):
+    @staticmethod
+    def level(source, moment):
+        expression = source.split("v = ", 1)[1].replace("tanh", "math.tanh").replace("time", repr(moment))
+        return eval(expression, {"math": math})
+
+    def test_pulse_returns_low_and_edges_end_high(self):
+        pulse = portis_bench.sel_source(1.2, portis_bench.pulse_edges(("pulse", 250e-12)), 50e-12)
+        self.assertAlmostEqual(self.level(pulse, 0.0), 0.0, places=6)
+        self.assertAlmostEqual(self.level(pulse, 1.125e-9), 1.2, delta=0.01)
+        self.assertAlmostEqual(self.level(pulse, 3e-9), 0.0, places=6)
+        edges = portis_bench.sel_source(1.2, portis_bench.pulse_edges(("edges", 400e-12)), 50e-12)
+        self.assertAlmostEqual(self.level(edges, 1.2e-9), 1.2, delta=0.01)
+        self.assertAlmostEqual(self.level(edges, 1.6e-9), 0.0, delta=0.01)
+        self.assertAlmostEqual(self.level(edges, 3e-9), 1.2, places=6)
+
+    def test_edge_crosses_half_at_its_centre(self):
+        source = portis_bench.sel_source(1.2, (1e-9,), 200e-12)
+        self.assertAlmostEqual(self.level(source, 1.1e-9), 0.6, places=6)
+        rising = [self.level(source, 1.1e-9 + sign * 100e-12) for sign in (-1, 1)]
+        self.assertAlmostEqual(rising[0], 0.12, delta=0.01)
+        self.assertAlmostEqual(rising[1], 1.08, delta=0.01)
+
+
+class PadSpread(unittest.TestCase):
+    def test_worst_over_the_spread_in_both_orders(self):
+        good = {"il_db": 1.9, "iso_db": 22.0, "rl_db": 20.0, "route_margin_db": 20.1, "band_low_ghz": 34.0, "band_high_ghz": 61.0}
+        bad = {"il_db": 2.1, "iso_db": 21.0, "rl_db": 16.0, "route_margin_db": 18.9, "band_low_ghz": 35.0, "band_high_ghz": 59.0}
+        for spreads in ({"low": good, "high": bad}, {"low": bad, "high": good}):
+            worst = figures.worst_spread(spreads)
+            self.assertEqual(worst, {"il_db": 2.1, "iso_db": 21.0, "rl_db": 16.0, "route_margin_db": 18.9,
+                                     "band_low_ghz": 35.0, "band_high_ghz": 59.0})
+
+    def test_band_missing_at_one_spread_drops_it(self):
+        good = {"il_db": 1.9, "iso_db": 22.0, "rl_db": 20.0, "route_margin_db": 20.1, "band_low_ghz": 34.0, "band_high_ghz": 61.0}
+        worst = figures.worst_spread({"low": good, "high": {"il_db": 3.2, "iso_db": 22.0, "rl_db": 6.0, "route_margin_db": 18.8}})
+        self.assertNotIn("band_low_ghz", worst)
+        self.assertEqual(worst["rl_db"], 6.0)
+
+    def test_no_spread_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.worst_spread({})
+
+
 class Passband(unittest.TestCase):
     @staticmethod
     def tables(edges):

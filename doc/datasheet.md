@@ -26,8 +26,8 @@ with Q = 20 and are not drawn. The SAR is synthesisable SystemVerilog used by th
 
 | pin | type | function |
 |---|---|---|
-| ant | RF | antenna port, 50 ohm, at ground potential at DC |
-| tx, rx | RF | throws, 50 ohm, at ground potential at DC |
+| ant | RF | antenna port, 50 ohm, placed directly on its pad; the macro gives up the pad's nominal capacitance cpad (see Antenna port); held at vss at DC through the ESD stub |
+| tx, rx | RF | throws, 50 ohm, held at vss at DC through the lines and the ESD stub |
 | vdd, vss | supply | bias supply, 1.2 V nominal |
 | sel | digital in | 0 routes ant to tx, 1 routes ant to rx |
 | code3 to code0 | digital in | base drive code, static after sort; 0 is read as 15 |
@@ -40,6 +40,23 @@ with Q = 20 and are not drawn. The SAR is synthesisable SystemVerilog used by th
 |---|---|---|---|
 | 0 | rx | ant to tx | tx |
 | 1 | tx | ant to rx | rx |
+
+## Antenna port
+
+ant is placed directly on the chip's pad, with no wiring between them. The antenna end of the
+junction section gives up the pad's nominal capacitance to substrate, set by the parameter cpad
+of portis (default 61 fF, the kit's 80 um bond pad of TopMetal2 over TopMetal1 and Metal5 rings as
+its generator draws it, extracted by Magic). cpad may be set from 0 to 96 fF, and the rows of
+Results hold with the real pad within 15% of cpad, that is within 14.4 fF at 96 fF (`make
+pad-sweep`, doc/rf.md). Past 96.5 fF the section has nothing left to give up.
+
+The ESD path of ant, tx and rx is a shorted quarter-wave stub of 85 ohm at the T-junction inside
+the macro, an open at 50 GHz and a short at DC: 1.6 ohm from ant to vss with the lines at the DC
+resistance of their TopMetal2 (dc_path bench). It takes 0.08 dB of the through path's power at
+50 GHz (stub_loss_db of the sparam bench). The chip needs no ESD diode at ant, and must not add one:
+the kit's 2 kV diodes add about 30 fF each and conduct near 0.7 V below vss or above vdd, which
+the 50 ohm port reaches at about 7 dBm of available power, so they would clip the swing 8 dB
+below the rated 14.8 dBm (1.74 V of peak). The human-body pulse into ant is recorded in doc/esd.md.
 
 ## Operating conditions
 

@@ -12,8 +12,10 @@ which makes the extraction name it cap_rfcmim too. The top plate is at the throw
 plate, with its substrate network, is at the collector.
 
 A block in series with the saturated device and its share of the arm loop forms a series
-resonator. The block is sized so that this whole path resonates near 50 GHz, where the biased
-arm's impedance is lowest, rather than against the block's own inductance alone.
+resonator. At the 10 um blocks of the drawn core this path still resonates above the band: the
+biased tx arm of the extracted core is 3.48 - j5.79 ohm at 50 GHz at typ (core_ron of
+signoff/portis_core.toml, xon_ohm), and 3.48 - j2.52 ohm with the 10.4 pH loop. Larger blocks would
+bring the resonance down to 50 GHz at the cost of the idle arm's capacitance (Block size).
 
 ## Feed bypass
 
@@ -114,3 +116,92 @@ cannot slip back unseen, and return_loss_goal prints it against 15 dB.
 The planted fault tests/faults/line_end_uncorrected.patch leaves the throw-end capacitor at the
 whole 96.5 fF, as though the idle arm added nothing. Return loss then falls to 7.74 / 7.80 /
 7.73 dB and insertion loss rises to 3.49 / 3.71 / 3.32 dB, so the return-loss row catches it.
+
+## Antenna port
+
+### Pad
+
+ant meets the chip's pad, whose capacitance to substrate sits straight on the 50 ohm port. The
+antenna end of the junction section holds 1/(w Zj), 96.5 fF at 33 ohm, so portis_lines gives up
+the pad's nominal capacitance there (parameter cpad of portis and portis_lines, never below zero).
+The default, 61 fF, is the kit's bond pad as its Magic generator draws it (80 um octagon of
+TopMetal2 over TopMetal1 and Metal5 rings, `sg13g2::bondpad` with depth 3), extracted with Magic's
+rules by layout/pad.tcl (`make pad-cap`, 60.8 fF). The kit's bondpad card for ngspice is an empty
+placeholder, so the pad is an ideal capacitor in the benches, placed at ant outside the macro.
+
+A real pad is not its nominal value. The sparam bench runs each state with the pad at cpad and at
+15% either side of it while the macro stays set for cpad, and every RF figure is the worst of the
+three (the rows' il_db, iso_db, rl_db and route_margin_db, and the narrowest band). The tone benches
+(trim, system, model, power sweep) put the pad at its nominal.
+
+`make pad-sweep` sets the macro for pads of 0 to 110 fF, each run with the pad itself 15% either
+side (extracted core, `signoff sim signoff/portis.toml sparam --corner typ,slow,fast --at cpad=...`).
+Worst return loss from 42 to 58 GHz over the three pads, and worst insertion loss:
+
+| cpad (fF) | pad error (fF) | return loss typ / slow / fast (dB) | insertion loss typ / slow / fast (dB) |
+|---|---|---|---|
+| 0 | 0 | 21.10 / 21.38 / 20.15 | 1.931 / 2.043 / 1.867 |
+| 20 | 3 | 19.94 / 19.95 / 19.67 | 1.941 / 2.056 / 1.874 |
+| 40 | 6 | 18.80 / 18.66 / 18.63 | 1.955 / 2.073 / 1.885 |
+| 61 | 9.2 | 17.67 / 17.34 / 17.30 | 1.975 / 2.096 / 1.902 |
+| 80 | 12 | 16.68 / 16.06 / 16.07 | 1.997 / 2.121 / 1.921 |
+| 96 | 14.4 | 15.60 / 15.11 / 15.10 | 2.018 / 2.146 / 1.941 |
+| 110 | 16.5 | 10.67 / 10.74 / 10.28 | 2.226 / 2.369 / 2.134 |
+
+With the pad at its nominal, return loss is the same for every cpad up to 96 fF (21.10 / 21.38 /
+20.15 dB), since the section absorbs it exactly. What is lost comes from the pad's error, about
+0.4 dB of return loss for each femtofarad of error. The specification's rows, the own row
+of 12 dB and the goal of 15 dB therefore hold at every corner for a cpad of 0 to 96 fF with the pad
+within 15% of it, that is within 14.4 fF. Past 96.5 fF the section has nothing left to give up,
+and at 110 fF the pad 15% high leaves 10.3 dB at fast, under the own row.
+
+### ESD stub
+
+ant, tx and rx are joined at DC through the lines' inductors and would float otherwise, since every
+arm sits behind its DC blocks. A shorted quarter-wave stub at the T-junction is their DC path to
+vss. In the lumped form of the lines it is a Q 20 inductor Zs/w to vss with 1/(w Zs) added to the
+junction's capacitor, a short at DC and an open at 50 GHz. It sits at the junction and not at ant,
+because at ant its susceptance adds straight onto the 50 ohm port, while behind the quarter-wave
+junction section its slope is inverted and a retuned section absorbs it. Its loss is the
+resonator's conductance 1/(Q Zs), so a higher Zs costs less at 50 GHz but needs narrower metal,
+with more DC resistance in the discharge path.
+
+Zs and the junction impedance were chosen on the extracted core at the three corners with the
+pad at 61 fF and 15% either side, by the sparam bench on copies of spice/portis_lines.sp (Zs of 50,
+70, 85 and 100 ohm against a junction section of 31 to 34 ohm, and the throw-end allowance of 85 to
+89.5 fF at the choice). The sparam bench prints the stub's share (stub_loss_db): the power taken by
+the stub over the power that reaches the selected throw, at the nominal pad.
+
+| Zs, junction (ohm) | worst return loss typ / slow / fast (dB) | stub loss (dB) |
+|---|---|---|
+| 50, 31.5 | 17.12 / 17.04 / 16.97 | 0.130 to 0.134 |
+| 70, 32.5 | 17.80 / 17.36 / 17.48 | 0.093 to 0.096 |
+| 85, 33 | 17.67 / 17.34 / 17.30 | 0.077 to 0.079 |
+| 100, 33 | 17.36 / 17.18 / 17.55 | 0.065 to 0.067 |
+
+85 ohm with a 33 ohm junction section was taken. It keeps the stub's loss under the goal of 0.1 dB
+by 0.02 dB at every corner, where 70 ohm keeps 0.004 dB, and its strip (7 um of TopMetal2) is twice
+as wide as that of 100 ohm, for the discharge current. The throw-end allowance stays at 87 fF.
+
+### Before and after
+
+Extracted core, `signoff sim signoff/portis.toml sparam --corner typ,slow,fast`, pad at 61 fF and
+15% either side, worst of the three:
+
+| antenna port | insertion loss (dB) | isolation (dB) | return loss 42 to 58 GHz (dB) |
+|---|---|---|---|
+| before: pad not given up, no stub (34 ohm junction) | 3.16 / 3.33 / 3.04 | 22.7 / 21.9 / 22.5 | 4.79 / 4.96 / 4.64 |
+| pad given up, no stub (34 ohm junction) | 1.92 / 2.04 / 1.85 | 21.9 / 21.1 / 21.7 | 16.06 / 15.87 / 16.39 |
+| pad given up, 85 ohm stub, junction not retuned (34 ohm) | 1.98 / 2.10 / 1.91 | 21.9 / 21.2 / 21.8 | 16.76 / 17.31 / 15.84 |
+| pad given up, 85 ohm stub, 33 ohm junction (built) | 1.97 / 2.10 / 1.90 | 21.9 / 21.2 / 21.8 | 17.67 / 17.34 / 17.30 |
+
+Figures are typ / slow / fast. A 61 fF pad that the macro did not give up would fail the
+specification's insertion loss at typ and slow and leave return loss under 5 dB. With the pad
+given up, the stub adds 0.05 to 0.06 dB of insertion loss and, with its junction section retuned,
+takes return loss at its worst corner from 15.87 to 17.30 dB. At the nominal pad the built port
+gives 21.10 / 21.38 / 20.15 dB of return loss and 1.931 / 2.043 / 1.867 dB of insertion loss, against
+19.21 / 19.27 / 19.33 dB and 1.876 / 1.988 / 1.811 dB before the stub with no pad.
+
+The DC path is held by the row esd_path of signoff/portis.toml: the dc_path bench drives about
+1 mA into ant with vdd at 0 and the lines at the DC resistance of their metal, and reads 1.63 ohm
+from ant to vss at typ, against 5 ohm. The human-body pulse into ant is recorded in doc/esd.md.
