@@ -384,3 +384,101 @@ Third review: the signed-off design and the plan past it
      - portis3 gets impedances of its own.
      - portis3 sparam
      - not built yet; portis3 is listed in signoff/pending
+
+Fourth review: the antenna port and the steering stage
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R40
+     - The antenna port had no allowance for its pad: 40 fF at ant took return loss to about
+       8.3 dB at typ, and insertion loss to 2.37 dB.
+     - high
+     - portis and portis_lines take the pad's nominal capacitance cpad (default 61 fF, the kit's
+       80 um bond pad extracted by Magic), which the antenna end of the junction section gives up.
+     - sparam at three corners with the pad at ant (rows of the specification, return_loss_held,
+       return_loss_goal); make pad-sweep (doc/rf.md)
+     - closed; with the 61 fF pad return loss is 17.67 / 17.34 / 17.30 dB (typ / slow / fast, worst
+       of the pad's spread) against 4.79 / 4.96 / 4.64 dB had the macro not given it up
+   * - R41
+     - ant, tx and rx had no DC path to vss, so a discharge into the antenna had nowhere to go.
+     - high
+     - A shorted quarter-wave stub of 85 ohm at the T-junction, with the junction section retuned
+       to 33 ohm.
+     - dc_path bench, row esd_path (1.63 ohm against 5 ohm); make esd (doc/esd.md)
+     - closed; the stub takes 0.077 to 0.079 dB at 50 GHz (stub_loss, goal 0.1 dB)
+   * - R42
+     - Each release timer was cleared no faster than it charged, so sel pulses of 250 to 575 ps
+       left the new arm's keep missing or a runt.
+     - high
+     - An 8 um clearing NMOS and select lines that rise fast and fall late; the timer clears 4.3 to
+       4.9 times faster than it charges.
+     - steer and steer_pulse at three corners (doc/transitions.md); system (pulse_isolation,
+       pulse_route) in CI; make pulses
+     - closed; no enable pulse without its full keep in any pulse case of steer_pulse
+   * - R43
+     - On every turn-on the pre-charge PMOS and the pull-down NMOS of the new feed conducted
+       together.
+     - medium
+     - The pre-charge is gated by the pull-down's own gate through a low-threshold NOR, and the
+       arm's enable is the inverse of hold.
+     - steer (overlap 0 ps at three corners); system prints edge_peak_ma and edge_charge_pc
+     - closed; the overlap is gone, while the supply charge of an edge rose by 0.2 to 0.5 pC
+       through the larger drivers (doc/transitions.md)
+   * - R44
+     - From 7.3 to 14 pH of loop every row holds, but at 14 pH and slow the throw end overfills.
+     - low
+     - No RF wire at the macro level.
+     - the loop estimate of the drawn macro
+     - not built yet; belongs to the drawing of the macro (portis_macro in signoff/pending)
+   * - R45
+     - The DC blocks' comment said that block, loop and device resonate near 50 GHz; the biased
+       arm is still capacitive there.
+     - low
+     - The comment and doc/rf.md state the measured impedance.
+     - core_ron prints xon_ohm (-5.79 ohm at typ, extracted)
+     - closed
+   * - R46
+     - A stub at ant cannot be retuned out, since its susceptance adds straight onto the port.
+     - high
+     - The stub sits at the T-junction, behind the junction section, which is retuned around it.
+     - sparam at three corners with the stub and the pad
+     - closed; return loss before and after in doc/rf.md
+   * - R47
+     - The pre-charge ended when the other arm's hold ended, which a change into isolate (portis3)
+       would never do.
+     - high
+     - Each arm's pre-charge ends on its own one-shot, a copy of the release timer started by its
+       own select edge; the power-on hold clamps it.
+     - steer (pre-charge length 0.49 to 0.50 ns at typ, as before within 0.05 ns)
+     - closed for the SPDT; portis3's isolate mode is not built yet
+   * - R48
+     - Nothing checks RF wiring added at the macro level.
+     - medium
+     - The core's RF ports are the macro's; the loop estimate runs on the macro drawing.
+     - loop estimate of the macro; throw-end rows
+     - not built yet; belongs to the drawing of the macro (portis_macro in signoff/pending)
+   * - R49
+     - Benches that put cpad at ant and a macro that gives up the same cpad cancel exactly, so the
+       pad's spread was never run.
+     - high
+     - The sparam bench runs the pad at 15% under and over the macro's cpad, and every RF figure is
+       the worst of the three.
+     - sparam; make pad-sweep
+     - closed; the rows hold for a cpad of 0 to 96 fF with the pad within 15% of it (doc/rf.md)
+   * - R50
+     - A 2 kV pulse switched in with no rise time rings the pad at tens of volts, an artefact.
+     - medium
+     - The bench uses the standard network (100 pF, 1.5 kohm, 2.5 uH for a 3.2 ns rise), both
+       polarities, vdd at 0 and 1.2 V, and the lines' DC resistance from their metal.
+     - make esd (benches/esd.py, doc/esd.md)
+     - closed; peak Vce 0.44 V against 1.4 V, reverse Veb 0.07 V against 1.0 V, gate oxide 1.20 V
+       against 1.6 V, at the worst corner

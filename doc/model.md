@@ -8,9 +8,10 @@ Icarus. The replica and comparator of the trim search have a model of their own
 
 ## Equations
 
-The lines (portis_lines, with the junction section and both throw lines) enter as their port
-admittance matrix Y, 3 by 3 with the ports ant, tx and rx, at each of the 17 points from 42 to
-58 GHz. The model makes no assumption about what is inside them.
+The lines (portis_lines, with the junction section, the ESD stub at the junction and both throw
+lines) enter as their port admittance matrix Y, 3 by 3 with the ports ant, tx and rx, at each of
+the 17 points from 42 to 58 GHz, with the pad at ant at the macro's nominal cpad as in the whole
+circuit's runs. The model makes no assumption about what is inside them.
 
 Each arm is a series R, L and C seen at its throw through the drawn loop Lloop:
 
@@ -65,7 +66,7 @@ spice/portis.sp. Its block runs are:
 
 | run | circuit | figures |
 |---|---|---|
-| lines | portis_lines alone, ports ant (1), tx (2) and rx (3) at 50 ohm, .sp at 17 points from 42 to 58 GHz | Y at each point |
+| lines | portis_lines alone with the pad at ant, ports ant (1), tx (2) and rx (3) at 50 ohm, .sp at 17 points from 42 to 58 GHz | Y at each point |
 | arms | steering stage and core, code and sel through 1 kohm, .op and .sp at 42, 50 and 58 GHz at each code and state | Ib(code), R_on(code), L_on, C_on, R_off, L_off, C_off |
 | feeds | steering stage and core, one transient at each code from 1 to 15 with sel stepped both ways (200 ps edges) | delay_on, tau_on, delay_off, tau_off and V_feed at each code |
 | clamp | steering stage and core, a 50 GHz tone of 3.2 V from 50 ohm into the idle arm's port (peak Vce near 1.9 V), 0.5 ps step and again at 0.25 ps | V_clamp, k |

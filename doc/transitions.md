@@ -12,32 +12,79 @@ through isolate, with both throws shorted, and the antenna is never shared by th
 
 ## Circuit
 
-Each arm has an enable, en = selected | keep. The selected arm's enable follows sel through two
-inverters. keep comes from a release timer, a capacitor (cap_cmim, 7 by 7 um) that is cleared
-at once by an NMOS while its arm is selected and charged through a 3 um by 0.2 um PMOS once it
-is deselected. keep falls when the timer crosses the threshold of the next inverter. A gate that
-sensed the new feed could not prove that the new arm is saturated, since Vbe moves by about
-70 mV between 0 C and 85 C while a gate's threshold moves with vdd, so the release is timed. The
-timer charges through a PMOS, not a resistor, so that the hold tracks the PMOS that turns the
-new arm on over process, supply and temperature.
+Each arm has a select line, a release timer, a feed pull-down and a feed pre-charge. The select
+lines rise fast and fall late: sel_tx comes from sel through two inverters and sel_rx through one,
+each sized so that the newly selected arm's timer is cleared about one gate after the sel crossing
+(0.12 to 0.13 ns at typ) while the old arm's timer starts to charge only after a slow edge, which
+counts towards its hold. A timer is a capacitor (cap_cmim, 7 by 7 um) charged through a 3 um by
+0.2 um PMOS once its arm is deselected and cleared by an 8 um NMOS while it is selected. Its arm's
+keep falls when the timer crosses the threshold of the keep inverter (0.62 V at typ). A gate that
+sensed the new feed could not prove that the new arm is saturated, since Vbe moves by about 70 mV
+between 0 C and 85 C while a gate's threshold moves with vdd, so the release is timed. The timer
+charges through a PMOS, not a resistor, so that the hold tracks the PMOS that turns the new arm on
+over process, supply and temperature.
 
-The new arm's feed carries the array's 1 pF bypass, which the array at a low code would charge
-in several nanoseconds (about 7 ns at code 1, 1.08 V and 0 C). While the other arm is still
-held, an 80 um PMOS pulls the new feed to vdd, so that the arm saturates within about 0.4 ns at
-any code. When the hold ends, the pre-charge turns off and the array takes the feed to the code's
-level. The old arm's feed is pulled down by a 40 um NMOS from a NOR of its select and keep, in the
-same gate delay as its array gates turn off.
+Each feed is held low by a 40 um NMOS from hold = !(selected | keep), and the arm's array is
+enabled by the inverse of hold, so an arm is enabled only once its pull-down is off, and on release
+the pull-down comes on one gate ahead of the enable.
 
-At power-up both timers are held discharged by an RC of rhigh and cap_cmim (about 8 ns) through
-two NMOS clamps, so that a supply that comes up faster than that passes through isolate before
-the deselected arm is released. The steer bench brings vdd up in 1 ns with sel low and shows both
-feeds high 3 ns later (powerup_ftx, powerup_frx) and tx released 4.0 / 10.2 / 7.2 ns after vdd
-passes half its value (powerup_release_ns, fast / slow / typ, schematic steering stage). A slower
-supply comes up in the state that sel asks for, and below about 0.85 V neither arm can be
-biased, so the transmitter must stay off until vdd is good (datasheet).
+The new arm's feed carries the array's 1 pF bypass, which the array at a low code would charge in
+several nanoseconds (about 7 ns at code 1, 1.08 V and 0 C). An 80 um PMOS therefore pulls the new
+feed to vdd for a while after its select edge, so that the arm saturates within about 0.4 ns at any
+code, and the array then takes the feed to the code's level. The pre-charge is gated by a NOR of
+desel (the inverse of the select line) and hold, with a low threshold on hold, so it starts only
+once its own pull-down has let go (58 ps after hold passes 0.35 V at typ), and the two never
+conduct together. It ends on a one-shot of its own arm, a copy of the release timer that charges
+from the edge that selects the arm and is cleared through desel. A change that releases no arm,
+as into an isolate mode, still ends the pre-charge, and in the SPDT, where the same edge starts
+the other arm's timer, the pre-charge lasts as long as the old arm's hold.
 
-The stage draws no static current in either state (idd of about 10 nA in the steer bench at
-typ), since every timer sits at a rail when it has run out.
+At power-up both timers and both one-shots are held discharged by an RC of rhigh and cap_cmim
+(about 8 ns) through NMOS clamps, so that a supply that comes up faster than that passes through
+isolate before the deselected arm is released. The steer bench brings vdd up in 1 ns with sel low
+and shows both feeds high 3 ns later (powerup_ftx, powerup_frx) and tx released 4.2 / 9.4 / 7.2 ns
+after vdd passes half its value (powerup_release_ns, fast / slow / typ, schematic steering stage).
+A slower supply comes up in the state that sel asks for, and below about 0.85 V neither arm can
+be biased, so the transmitter must stay off until vdd is good (datasheet).
+
+The stage draws no static current in either state beyond leakage (idd of 18 nA at typ, 1.25 nA
+at slow and 0.96 uA at fast in the steer bench), since every timer sits at a rail when it has run
+out.
+
+### Repairs of the timer, the crowbar and the pre-charge
+
+The first stage cleared each timer with a 1 um NMOS, no faster than its PMOS charged it, so the
+new arm's timer was cleared only 0.35 to 0.59 ns after the crossing, about when the old arm's ran
+out. Sel pulses of 250 ps to 500 ps then left the new arm's keep missing or a runt, and in a burst
+of edges 400 ps apart at typ both enables sat below vdd/2 for 24 ps. Its pre-charge and pull-down
+were driven by separate gates, and on every turn-on the 80 um PMOS and the 40 um NMOS conducted
+together. The pre-charge ended with the other arm's keep, which a change that releases no arm
+would never end. The steer benches (benches/steer.sp and benches/steer_pulse.sp, `signoff sim
+signoff/portis.toml steer steer_pulse --corner typ,slow,fast`, schematic steering stage with both
+arrays and arms as load, the first stage run through the same benches) give, first stage against
+the present one:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| timer charge, tx on / rx on (ns) | 0.553 / 0.504, 0.538 / 0.524 | 0.845 / 0.767, 0.815 / 0.806 | 0.402 / 0.364, 0.405 / 0.381 |
+| timer clear, tx on / rx on (ns) | 0.345 / 0.384, 0.125 / 0.120 | 0.531 / 0.591, 0.190 / 0.179 | 0.255 / 0.280, 0.083 / 0.080 |
+| charge over clear | 1.60 / 1.31, 4.30 / 4.38 | 1.59 / 1.30, 4.30 / 4.51 | 1.58 / 1.30, 4.91 / 4.76 |
+| pre-charge and pull-down on together (ps) | 130 / 124, 0 / 0 | 174 / 164, 0 / 0 | 114 / 110, 0 / 0 |
+| pre-charge length (ns) | 0.552 / 0.457, 0.502 / 0.489 | 0.862 / 0.715, 0.759 / 0.755 | 0.391 / 0.322, 0.380 / 0.356 |
+| hold, sel crossing to released feed below 0.3 V (ns) | 0.726, 0.720 | 1.141, 1.120 | 0.515, 0.527 |
+
+The overlap counts the time during which the pre-charge gate is more than 0.35 V below vdd while
+the same feed's pull-down gate is above 0.35 V, so it reads longer than a count at mid-rail. In
+the pulse cases of steer_pulse (code 1, sel pulses high and low of 100 ps, 250 ps, 500 ps and
+1 ns, and bursts of five edges 150 ps, 400 ps and 1 ns apart) no enable of the present stage ever
+fell below vdd/2 together with the other, and every enable pulse had a full keep. In the 400 ps
+bursts at typ a reselected arm's keep dips to about 0.82 V as its timer runs out, with no effect on
+hold or enable, and at fast a 100 ps pulse now passes and leaves a short keep of 0.24 to 0.32 ns.
+
+The repairs cost the sel pin about 27 um of gate (3 um before), raise the leakage of the stage
+(18 nA against 10 nA at typ), and add 0.2 to 0.5 pC to the charge that a sel edge draws from the
+supply, because the larger select drivers and the two one-shots switch with it while the crowbar
+is gone.
 
 ## Bench
 
