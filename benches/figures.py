@@ -363,9 +363,9 @@ def supply_edges(table, threshold, before=0.3e-9, lead=0.05e-9, span=2e-9):
     return peak, charge
 
 
-def both_released(table, start, share=0.1, frequency=FREQUENCY):
-    """Time in whole tone cycles from start on during which both arms carry less than share of their
-    largest cycle-averaged base current there (ib_tx, ib_rx), from uniform samples."""
+def held_floor(table, start, frequency=FREQUENCY):
+    """Lowest, over the whole tone cycles from start on, of the larger of the two arms' cycle-averaged
+    base currents (ib_tx, ib_rx), from uniform samples; near zero where both arms were released at once."""
     for name in ("ib_tx", "ib_rx"):
         if name not in table:
             raise FigureError(f"{name} is missing from the waveform")
@@ -375,13 +375,8 @@ def both_released(table, start, share=0.1, frequency=FREQUENCY):
     count = (len(time) - first) // per_cycle
     if count < 1:
         raise FigureError("no whole tone cycle")
-    averages = {name: [sum(table[name][first + cycle * per_cycle:first + (cycle + 1) * per_cycle]) / per_cycle
-                       for cycle in range(count)] for name in ("ib_tx", "ib_rx")}
-    largest = {name: max(values) for name, values in averages.items()}
-    if not all(value > 0 for value in largest.values()):
-        raise FigureError("an arm never carries base current")
-    released = sum(1 for cycle in range(count) if all(averages[name][cycle] < share * largest[name] for name in averages))
-    return released / frequency
+    return min(max(sum(table[name][first + cycle * per_cycle:first + (cycle + 1) * per_cycle]) / per_cycle
+                   for name in ("ib_tx", "ib_rx")) for cycle in range(count))
 
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

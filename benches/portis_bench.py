@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import (FigureError, STATES, both_released, edge_times, printed, read_table, supply_edges,  # noqa: E402
+from figures import (FigureError, STATES, edge_times, held_floor, printed, read_table, supply_edges,  # noqa: E402
                      system_figures, throw_isolation, transition_figures)
 from netlist import arm_devices, device_paths  # noqa: E402
 from simulation import simulate  # noqa: E402
@@ -420,8 +420,8 @@ def pulse_edges(case):
 
 def pulse(folder, root, vdd, temp, code, case):
     """The tone through one sel pulse or one run of back-to-back edges at the held code, from ant and from tx,
-    at two steps: the isolation between the throws at every cycle, the route at the end, and how long both
-    arms were released together."""
+    at two steps: the isolation between the throws at every cycle, the route at the end, and the least
+    base current of the better-biased arm."""
     kind, width = case
     label = f"{kind}{width * 1e12:.0f}ps_"
     base = arm_bases(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
@@ -434,11 +434,11 @@ def pulse(folder, root, vdd, temp, code, case):
         step_label, tables = tone_runs(folder, root, vdd, temp, code, label, edges, stop, windows, step, base)
         figures = system_figures(tables["ant"], windows)
         figures["throw_isolation_db"] = throw_isolation(tables["tx"], TONE_AMPLITUDE / 2, TONE_RAMP)
-        # the bases kick as the tone ramps in after the operating point, so the count starts
+        # the bases kick as the tone ramps in after the operating point, so the floor is taken from
         # PULSE_LEAD before the first edge
-        figures["released_ns"] = both_released(tables["ant"], edges[0] - PULSE_LEAD) * 1e9
+        figures["held_floor_ua"] = held_floor(tables["ant"], edges[0] - PULSE_LEAD) * 1e6
         results[step_label] = figures
-    return print_steps(label, results, lowest=())
+    return print_steps(label, results, lowest=("held_floor_ua",))
 
 
 def search(folder, root, vdd):
@@ -466,7 +466,7 @@ def system(folder, root, vdd, temp):
     figures = pulse(folder, root, vdd, temp, code, SYSTEM_PULSE)
     print(f"pulse_isolation_db = {figures['throw_isolation_db']:.6g}")
     print(f"pulse_route_margin_db = {figures['route_margin_db']:.6g}")
-    print(f"pulse_released_ns = {figures['released_ns']:.6g}")
+    print(f"pulse_held_floor_ua = {figures['held_floor_ua']:.6g}")
 
 
 def transitions(folder, root, vdd, temp):
@@ -480,7 +480,7 @@ def pulses(folder, root, vdd, temp):
     worst = [pulse(folder, root, vdd, temp, code, case) for case in PULSE_CASES]
     print(f"pulse_isolation_db = {min(figures['throw_isolation_db'] for figures in worst):.6g}")
     print(f"pulse_route_margin_db = {min(figures['route_margin_db'] for figures in worst):.6g}")
-    print(f"pulse_released_ns = {max(figures['released_ns'] for figures in worst):.6g}")
+    print(f"pulse_held_floor_ua = {min(figures['held_floor_ua'] for figures in worst):.6g}")
 
 
 def main(argv):

@@ -107,9 +107,10 @@ foreach case $cases
       let high_band = v(xdut.{$kind}_$arm) gt 0.7*vdd_end
       let band_rises = (low_band[1,points - 1] gt low_band[0,points - 2]) - (high_band[1,points - 1] gt high_band[0,points - 2])
       let band_falls = (high_band[0,points - 2] gt high_band[1,points - 1]) - (low_band[0,points - 2] gt low_band[1,points - 1])
-      let runts = runts + abs(mean(band_rises*window[1,points - 1]))*(points - 1) + abs(mean(band_falls*window[1,points - 1]))*(points - 1)
+      let runts = runts + floor(abs(mean(band_rises*window[1,points - 1]))*(points - 1) + 0.5) + floor(abs(mean(band_falls*window[1,points - 1]))*(points - 1) + 0.5)
       let high = v(xdut.{$kind}_$arm) gt vhalf
-      let rises = mean((high[1,points - 1] gt high[0,points - 2])*window[1,points - 1])*(points - 1)
+      * a count taken as a mean times the length, rounded, since the product misses a whole number by a few ulp
+      let rises = floor(mean((high[1,points - 1] gt high[0,points - 2])*window[1,points - 1])*(points - 1) + 0.5)
       let count = 1
       while count le rises
         meas tran rise_at when v(xdut.{$kind}_$arm)=$&vhalf rise=$&count from=$&start to=$&stop > /dev/null

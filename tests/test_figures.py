@@ -312,25 +312,22 @@ class PulseFigures(unittest.TestCase):
                 "ib_tx": [(3e-4 if t < tx_off else 1e-6) + w for t, w in zip(time, tone)],
                 "ib_rx": [(2e-4 if t >= rx_on else 1e-6) - w for t, w in zip(time, tone)]}
 
-    def test_both_released_known_answer_and_overlap(self):
-        self.assertAlmostEqual(figures.both_released(self.bases(1e-9, 1.5e-9), 0.0), 0.5e-9, delta=25e-12)
-        self.assertEqual(figures.both_released(self.bases(1.5e-9, 1e-9), 0.0), 0.0)
+    def test_held_floor_known_answer_and_gap(self):
+        self.assertAlmostEqual(figures.held_floor(self.bases(1e-9, 1.5e-9), 0.0), 1e-6, delta=0.05e-6)
+        self.assertAlmostEqual(figures.held_floor(self.bases(1.5e-9, 1e-9), 0.0), 2e-4, delta=1e-6)
 
-    def test_both_released_counts_from_start(self):
-        table = self.bases(1e-9, 1.5e-9)
+    def test_held_floor_counts_from_start(self):
+        table = self.bases(1.5e-9, 1e-9)
+        table["ib_rx"][:100] = [0.0] * 100
         table["ib_tx"][:100] = [0.0] * 100
-        self.assertAlmostEqual(figures.both_released(table, 0.8e-9), 0.5e-9, delta=25e-12)
-        self.assertEqual(figures.both_released(table, 1.6e-9), 0.0)
+        self.assertAlmostEqual(figures.held_floor(table, 0.2e-9), 2e-4, delta=1e-6)
+        self.assertAlmostEqual(figures.held_floor(table, 0.0), 0.0, delta=1e-6)
 
-    def test_both_released_missing_or_dead_fails(self):
+    def test_held_floor_missing_trace_fails(self):
         table = self.bases(1e-9, 1.5e-9)
         del table["ib_rx"]
         with self.assertRaises(figures.FigureError):
-            figures.both_released(table, 0.0)
-        table = self.bases(1e-9, 1.5e-9)
-        table["ib_rx"] = [0.0] * len(table["scale"])
-        with self.assertRaises(figures.FigureError):
-            figures.both_released(table, 0.0)
+            figures.held_floor(table, 0.0)
 
 
 class SupplyEdges(unittest.TestCase):

@@ -1,10 +1,11 @@
 # PORTIS
 
-PORTIS is a single-pole double-throw transmit/receive switch macro for the antenna port of a 50 GHz transceiver in IHP SG13G2. The antenna reaches a T-junction through a quarter-wave junction section, and two quarter-wave lines leave the junction. Each line ends at a throw (tx, rx) that has a shunt arm of three npn13G2 devices to ground. A saturated arm shorts its throw, and the quarter wave turns that short into an open at the junction, so the signal takes the other line. The throw lines (33 ohm) are lower in impedance than the ports, so that the end of each line holds the idle arm's capacitance, and the junction section (34 ohm) takes the junction back to 50 ohm. Base current comes from a 4-bit binary-weighted PMOS array in triode through rppd feeds. Its code is found once at wafer sort by a successive-approximation search on a replica arm slice and a StrongARM comparator, and is then held on static pins. A sel edge makes before it breaks: the new arm is saturated before the old one is released, so the antenna is never shared by the throws.
+PORTIS is a single-pole double-throw transmit/receive switch macro for the antenna port of a 50 GHz transceiver in IHP SG13G2. The antenna reaches a T-junction through a quarter-wave junction section, and two quarter-wave lines leave the junction. Each line ends at a throw (tx, rx) that has a shunt arm of three npn13G2 devices to ground. A saturated arm shorts its throw, and the quarter wave turns that short into an open at the junction, so the signal takes the other line. The throw lines (33 ohm) are lower in impedance than the ports, so that the end of each line holds the idle arm's capacitance, and the junction section (33 ohm) takes the junction back to 50 ohm. ant is placed directly on its pad: the antenna end of the junction section gives up the pad's nominal capacitance (parameter cpad, 61 fF by default), and a shorted quarter-wave stub of 85 ohm at the junction gives ant, tx and rx their DC path to vss for ESD while it stands open at 50 GHz. Base current comes from a 4-bit binary-weighted PMOS array in triode through rppd feeds. Its code is found once at wafer sort by a successive-approximation search on a replica arm slice and a StrongARM comparator, and is then held on static pins. A sel edge makes before it breaks: the new arm is saturated before the old one is released, so the antenna is never shared by the throws.
 
 ```
                       +--------------------- portis_lines ---------------------+
-   ant ---- junction section (34 ohm) ---+ junction                            |
+   pad -- ant -- junction section (33 ohm, less cpad) --+ junction             |
+                                         |   esd stub (85 ohm, shorted) -- vss |
                                          |   quarter wave (33 ohm) -- tx ------+---- tx
                                          |   quarter wave (33 ohm) -- rx ------+---- rx
                       +------------------------------------------|------|------+
@@ -15,8 +16,8 @@ PORTIS is a single-pole double-throw transmit/receive switch macro for the anten
    |  portis_array tx, portis_array rx (15 unit PMOS, 2 dummies)                 |
    +-------------^---------------------------^-----------------------------------+
                  | gtx_n[3:0], ftx          | grx_n[3:0], frx
-   sel, code --> portis_steer (make-before-break timers, feed pre-charge and pull-downs,
-                 power-on hold, NOR4 code-0 detect, OAI21 per bit)
+   sel, code --> portis_steer (make-before-break timers, pre-charge one-shots, feed
+                 pull-downs, power-on hold, NOR4 code-0 detect, OAI21 per bit)
 
    code, trim_en, iref --> portis_replica (slice, test current mirror, vth) --> col, vth
    clk, trim_en ---------> portis_comparator (StrongARM and SR latch) ------> sat
@@ -113,6 +114,10 @@ Targets outside CI, whose results are recorded in doc/:
 | `make block-sweep` | sparam on the schematic core for several DC block sizes | doc/rf.md |
 | `make -j5 crossings` | the benches at the five crossings of the specification's ranges beyond its corners (CROSSINGS_BENCHES selects benches) | doc/crossings.md, doc/transitions.md |
 | `make transitions` | the mode changes of the system bench at codes 1 and 15 at the three corners | doc/transitions.md |
+| `make pad-sweep` | sparam with the macro set for pads of 0 to 110 fF, each with the pad 15% either side | doc/rf.md |
+| `make pad-cap` | the kit's 80 um bond pad drawn by its generator and extracted by Magic, the default of cpad | doc/rf.md |
+| `make esd` | a 2 kV human-body pulse into ant, both polarities, vdd at 0 and 1.2 V, three corners | doc/esd.md |
+| `make pulses` | sel pulses of 100 ps to 1 ns and runs of back-to-back edges 150 ps to 1 ns apart at the trimmed code, three corners | doc/transitions.md |
 | `make power-sweep` | the through path's transient from -10 dBm to 24 dBm at typ, slow and fast, both routes, full scale and trimmed code, at two steps | doc/power_handling.md, doc/power_sweep.csv |
 | `make -j2 trim-heldout` | trim_mc on 40 held-out mismatch draws at typ and 40 at slow | doc/trim.md |
 | `make plots` | the datasheet's plots from the last `make signoff` and doc/power_sweep.csv (installs matplotlib from PyPI into build/venv) | doc/datasheet.md |

@@ -152,6 +152,45 @@ A shorter timer would bring slow under 1 ns only by taking the hold at fast unde
 which leaves too little margin for mismatch and for the crossings, so the goal stays missed at
 slow with 1.18 ns.
 
+## Sel pulses and back-to-back edges
+
+The bench pulses of signoff/portis.toml (`make pulses`) runs the search and then, at the trimmed
+code, a 50 GHz tone from ant and from tx through each of these sel cases, at 1 ps and 0.5 ps:
+pulses high of 100 ps, 250 ps, 500 ps and 1 ns, and runs of three edges (rise, fall, rise) 150 ps,
+400 ps and 1 ns apart. The first edge is at 1 ns, and each run ends 2.5 ns after its last edge.
+Edges are 50 ps from 10% to 90% in these cases, because 200 ps edges would not reach the rails in
+a 100 ps pulse. For each case it prints the throws' isolation at every cycle from the tone on tx,
+the routing margin over the last nanosecond from the tone on ant, and the least base current of
+the better-biased arm over every cycle from 0.2 ns before the first edge (held_floor_ua). The
+system bench runs the 250 ps pulse at every corner in CI, the case nearest the release timer
+(0.54 / 0.82 / 0.41 ns of charge at typ / slow / fast in the steer bench), and its rows
+pulse_isolation (at least 12 dB) and pulse_route (at least 9 dB) hold it.
+
+`make pulses`, extracted core, worse of the two steps (throw isolation and routing margin, dB):
+
+| case | typ (code 3) | slow (code 12) | fast (code 2) |
+|---|---|---|---|
+| pulse 100 ps | 19.44, 16.76 | 19.42, 16.45 | 19.46, 17.43 |
+| pulse 250 ps | 19.41, 16.76 | 19.42, 16.44 | 19.74, 17.54 |
+| pulse 500 ps | 19.45, 17.02 | 19.42, 16.52 | 19.83, 17.58 |
+| pulse 1 ns | 19.45, 17.02 | 19.42, 16.53 | 19.83, 17.57 |
+| edges 150 ps apart | 19.48, 16.96 | 19.42, 16.49 | 19.75, 17.55 |
+| edges 400 ps apart | 19.48, 16.97 | 19.42, 16.49 | 19.74, 17.55 |
+| edges 1 ns apart | 19.45, 17.04 | 19.42, 16.53 | 19.83, 17.59 |
+
+The throws stay at least 19.4 dB apart at every cycle of every case, and every case ends on the
+route that sel asks for with at least 16.4 dB of margin. The least base current of the
+better-biased arm lies between 21 and 40 uA at typ and slow and between 58 and 79 uA at fast in
+five of the seven cases. In the 500 ps pulse and the 400 ps edges at fast it reaches 0.7 uA and
+-10.8 uA for one or two cycles, as the pre-charge of the newly selected rx arm ends while the tx
+arm is being released. In those cycles rx stays about 19 dB below the tone (0.009 V against 0.080 V
+on tx in the 500 ps pulse), so the rx arm is still saturated on its stored charge. As at the
+crossings, base current is a poor probe of saturation just after the pre-charge, and the rf
+figures are the ones to read. The pulses run used a first form of this probe, the time with both
+arms under a tenth of their largest base current, which the pre-charge peak made meaningless; the
+floor above was computed from the same waveforms by benches/figures.py held_floor. The run took
+31 minutes with the three corners side by side.
+
 ## Codes 1 and 15
 
 `make transitions` (bench transition of signoff/portis.toml, extracted core, worse of 1 ps and
