@@ -68,8 +68,9 @@ Review of the plan
      - medium
      - The model fault is arm devices at Nx=1.
      - the [[fault]] tests/faults/arm_nx1.patch on the isolation row; doc/model.md
-     - closed; with Nx=1 drawn and extracted, isolation is 9.94 dB at typ and the model's insertion
-       loss moves from 1.67 to 2.35 dB (doc/model.md)
+     - closed; with Nx=1 drawn and extracted, isolation was 9.94 dB at typ and the model's insertion
+       loss moved from 1.67 to 2.35 dB (doc/model.md); with the present lines the faults check reads
+       9.35 to 11.03 dB of isolation over the corners
    * - R7
      - Power handling from breakdown alone is optimistic, because the off arm's collector clamps
        through the base-collector junction.

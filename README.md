@@ -45,39 +45,45 @@ The core (portis_core, both arms and both arrays) is drawn in Magic by `make lay
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/portis.toml` and `signoff run signoff/portis_core.toml`), at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). In the source column, "extracted" means that the core (both arms and both arrays) is simulated from its drawn layout, extracted by Magic with capacitance (with selft=0 put back on its npn13G2 devices) and with the 10.4 pH loop estimate of each arm in series, while the steering stage, the replica, the comparator and the ideal lumped lines are simulated from their SPICE netlists. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature.
+Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/portis.toml` and `signoff run signoff/portis_core.toml`), at the three corners of the specification: typ (tt, 1.2 V, 27 C), slow (ss with wcs passives and HBT, 1.08 V, 0 C) and fast (ff with bcs, 1.32 V, 85 C). In the source column, "extracted" means that the core (both arms and both arrays) is simulated from its drawn layout, extracted by Magic with capacitance (with selft=0 put back on its npn13G2 devices) and with the 10.4 pH loop estimate of each arm in series, while the steering stage, the replica, the comparator and the ideal lumped lines are simulated from their SPICE netlists. Every RF bench places the pad at ant outside the macro: the S-parameter bench at the macro's cpad of 61 fF and 15% either side, with the worst of the three given, and the tone benches at 61 fF. The trim search runs at the sort condition (1.2 V, 27 C) on the corner's process, and its code is then held at the corner's supply and temperature.
 
 | row (limit) | typ | slow | fast | source | run |
 |---|---|---|---|---|---|
-| insertion loss at 50 GHz, worse state (at most 3.0 dB) | 1.88 dB | 1.99 dB | 1.81 dB | extracted | sparam |
-| isolation at 50 GHz, worse state (at least 12 dB) | 21.9 dB | 21.1 dB | 21.7 dB | extracted | sparam |
-| antenna return loss, 42 to 58 GHz (at least 8 dB) | 19.21 dB | 19.26 dB | 19.33 dB | extracted | sparam |
-| return loss held (own row, at least 12 dB) and its goal (15 dB) | 19.21 dB | 19.26 dB | 19.33 dB | extracted | sparam |
-| band in which loss, isolation and return loss all meet the specification (reported) | 33.5 to 61.5 GHz | 33.5 to 60.5 GHz | 35.0 to 62.0 GHz | extracted | sparam |
-| insertion loss, stretch (at most 2.2 dB, typ) | 1.88 dB | | | extracted | sparam |
+| insertion loss at 50 GHz, worse state and pad (at most 3.0 dB) | 1.97 dB | 2.10 dB | 1.90 dB | extracted | sparam |
+| isolation at 50 GHz, worse state and pad (at least 12 dB) | 21.9 dB | 21.2 dB | 21.8 dB | extracted | sparam |
+| antenna return loss, 42 to 58 GHz, pad within 15% of cpad (at least 8 dB) | 17.67 dB | 17.34 dB | 17.30 dB | extracted | sparam |
+| return loss held (own row, at least 12 dB) and its goal (15 dB) | 17.67 dB | 17.34 dB | 17.30 dB | extracted | sparam |
+| band in which loss, isolation and return loss all meet the specification, every pad (reported) | 34.0 to 60.0 GHz | 34.0 to 59.5 GHz | 35.0 to 60.5 GHz | extracted | sparam |
+| insertion loss, stretch (at most 2.2 dB, typ) | 1.97 dB | | | extracted | sparam |
 | isolation, stretch (at least 15 dB, typ) | 21.9 dB | | | extracted | sparam |
 | routing margin through the control pins (at least 9 dB, typ) | 20.0 dB | | | extracted | sparam |
 | routing margin with every code pin low (own row, at least 9 dB) | 20.0 dB | 19.1 dB | 19.9 dB | extracted | sparam |
 | throw end of each line less the idle arm (own rows, at least 0 fF) | 7.0 fF | 2.5 fF | 11.2 fF | extracted | sparam |
 | idle arm's off capacitance at its throw (own row, at most 64 fF) | 89.5 fF | 94.0 fF | 85.3 fF | extracted | sparam, unmet (signoff/pending) |
-| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps steps (at least 9 dB) | 16.87 dB | 16.41 dB | 17.52 dB | extracted | system |
-| isolation between the throws through both sel edges, every cycle (own row, at least 12 dB) | 19.20 dB | 19.12 dB | 19.55 dB | extracted | system |
-| settling on the rf after a sel edge at the trimmed code (goal under 1 ns) | 0.96 ns | 1.18 ns | 0.82 ns | extracted | system |
-| isolate time through a sel edge, both throws 12 dB down (reported) | 0.22 ns | 0.34 ns | 0.14 ns | extracted | system |
+| loss of the ESD stub at 50 GHz, nominal pad (own goal, at most 0.1 dB) | 0.077 dB | 0.079 dB | 0.077 dB | extracted | sparam |
+| ant to vss at DC with vdd off (own row, at most 5 ohm) | 1.63 ohm | 1.63 ohm | 1.63 ohm | metal estimate of the lines | dc_path |
+| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps steps (at least 9 dB) | 16.84 dB | 16.37 dB | 17.47 dB | extracted | system |
+| isolation between the throws through both sel edges, every cycle (own row, at least 12 dB) | 19.45 dB | 19.42 dB | 19.31 dB | extracted | system |
+| isolation between the throws through a 250 ps sel pulse, every cycle (own row, at least 12 dB) | 19.41 dB | 19.42 dB | 19.74 dB | extracted | system |
+| route after the 250 ps sel pulse (own row, at least 9 dB) | 16.76 dB | 16.44 dB | 17.54 dB | extracted | system |
+| least base current of the better-biased arm through the pulse (reported) | 21.5 uA | 28.7 uA | 79.0 uA | extracted | system |
+| settling on the rf after a sel edge at the trimmed code (goal under 1 ns) | 0.90 ns | 1.14 ns | 0.78 ns | extracted | system |
+| isolate time through a sel edge, both throws 12 dB down (reported) | 0.28 ns | 0.42 ns | 0.22 ns | extracted | system |
+| supply current through a sel edge, peak and charge (reported) | 11.0 mA, 2.96 pC | 7.3 mA, 2.84 pC | 14.7 mA, 3.23 pC | extracted | system |
 | bias power at full scale (at most 2 mW, typ) | 0.729 mW | | | extracted | power |
 | trim code against the exhaustive sweep (at most 1 code) | 0 | 0 | 0 | extracted | trim |
 | trimmed code at sort (1.2 V, 27 C) | 3 | 12 | 2 | extracted | trim |
-| insertion loss at the held code less full scale (at most 0.3 dB) | 0.030 dB | 0.003 dB | 0.042 dB | extracted | trim |
+| insertion loss at the held code less full scale (at most 0.3 dB) | 0.029 dB | 0.003 dB | 0.040 dB | extracted | trim |
 | arm device over replica base current at sort (reported) | 24.7 | 27.1 | 26.9 | extracted | trim |
 | collector current at which an arm device stands at the replica's edge at sort (reported) | 70 mA | 76 mA | 77 mA | extracted | trim |
 | arm base current, full scale (reported) | 607 uA | 305 uA | 1055 uA | extracted | trim |
 | arm base current, trimmed (reported) | 282 uA | 284 uA | 380 uA | extracted | trim |
 | trim yield, 40 mismatch samples (at least 0.95, slow) | | 1.00 | | extracted | trim_mc |
-| code error of every mismatch sample (own row, at most 1) | | 0 in 39, 1 in one | | extracted | trim_mc |
-| loss at the held code less full scale, every sample (own row, at most 0.3 dB) | | 0.0047 dB at most | | extracted | trim_mc |
+| code error of every mismatch sample (own row, at most 1) | | 0 in all 40 | | extracted | trim_mc |
+| loss at the held code less full scale, every sample (own row, at most 0.3 dB) | | 0.0045 dB at most | | extracted | trim_mc |
 | base current spread over mismatch, full scale (sigma/mean, reported) | | 0.67% | | extracted | trim_mc |
-| base current spread over mismatch, trimmed (sigma/mean, reported) | | 2.0% | | extracted | trim_mc |
-| input power rating, lowest of P1dB, the BVceo of 1.4 V and the BVebo of 1.0 V, both routes (reported) | 15.0 dBm | 15.1 dBm | 14.8 dBm | extracted | make power-sweep (doc/power_handling.md) |
+| base current spread over mismatch, trimmed (sigma/mean, reported) | | 2.3% | | extracted | trim_mc |
+| input power rating, lowest of P1dB, the BVceo of 1.4 V and the BVebo of 1.0 V, both routes (reported) | 15.03 dBm | 15.19 dBm | 14.87 dBm | extracted | make power-sweep (doc/power_handling.md) |
 | biased arm resistance at 50 GHz (own row, at most 7 ohm) | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron (portis_core) |
 | core DRC (kit deck) and LVS | 0 errors, match | | | layout | portis_core |
 | core area | 142.4 by 63.7 um, 9065 um2 | | | layout | portis_core |
@@ -88,9 +94,9 @@ Figures of the sign-off run that `.ci/run` makes on a clean clone (`signoff run 
 | SAR setup slack, slow, 5% derate, worse of the flow's and the kit's maximum RC (at least 0) | 14.63 ns | | | routed layout | sar_flow |
 | SAR hold slack, fast, 5% derate, worse of the flow's and the kit's minimum RC (at least 0) | 0.187 ns | | | routed layout | sar_flow |
 
-The trimmed codes of the 40 mismatch samples at slow are 11 (14 samples), 12 (20) and 13 (6), with no nosat and no flagged comparator. One sample (24) ended one code above its exhaustive sweep (12 against 11), which the row allows, and the other 39 equal their sweep. The planted faults are entered in the configurations and caught: an uncorrected line end (tests/faults/line_end_uncorrected.patch) fails return loss, arm devices drawn and simulated at Nx=1 (tests/faults/arm_nx1.patch) fail isolation and move the model's insertion loss (doc/model.md), a missing emitter via in the core (tests/faults/missing_emitter_via.patch) fails LVS, and an inverted comparison in the SAR (tests/faults/inverted_comparison.patch) fails the SAR's testbench.
+The trimmed codes of the 40 mismatch samples at slow are 11 (12 samples), 12 (17), 13 (9) and 14 (2), with no nosat and no flagged comparator, and every sample equals its exhaustive sweep. The planted faults are entered in the configurations and caught: an uncorrected line end (tests/faults/line_end_uncorrected.patch) fails return loss, arm devices drawn and simulated at Nx=1 (tests/faults/arm_nx1.patch) fail isolation and move the model's insertion loss (doc/model.md), a missing emitter via in the core (tests/faults/missing_emitter_via.patch) fails LVS, and an inverted comparison in the SAR (tests/faults/inverted_comparison.patch) fails the SAR's testbench.
 
-The only rows not met are the project's own idle_arm_tx and idle_arm_rx, the arm's off capacitance against the 64 fF of a 50 ohm section, which three recorded layout attempts (doc/idle_arm/) and the analysis in doc/layout.md show out of reach with these blocks and devices. They carry out_of_reach and stand in signoff/pending, which CI prints; the 33 ohm lines hold the same arm (throw_end_tx and throw_end_rx). The goal of settling under 1 ns after a sel edge is missed at slow (1.18 ns) and is printed as a stretch row (doc/transitions.md). portis_macro (the drawn steering stage, replica, comparator and macro cell) and portis3 are listed in signoff/pending as not built yet.
+The only rows not met are the project's own idle_arm_tx and idle_arm_rx, the arm's off capacitance against the 64 fF of a 50 ohm section, which three recorded layout attempts (doc/idle_arm/) and the analysis in doc/layout.md show out of reach with these blocks and devices. They carry out_of_reach and stand in signoff/pending, which CI prints; the 33 ohm lines hold the same arm (throw_end_tx and throw_end_rx). The goal of settling under 1 ns after a sel edge is missed at slow (1.14 ns) and is printed as a stretch row (doc/transitions.md). The human-body pulse into ant (make esd) keeps every arm device and gate oxide inside its limit at the three corners (doc/esd.md), and every sel pulse and run of back-to-back edges of make pulses keeps the throws at least 19.4 dB apart (doc/transitions.md). portis_macro (the drawn steering stage, replica, comparator and macro cell) and portis3 are listed in signoff/pending as not built yet.
 
 ## Use
 
@@ -98,7 +104,7 @@ Set up and run the whole circuit at typical (the trim search through d_cosim, th
 
     make typ
 
-It builds the SAR's library and the core's extraction, then runs for about 11 minutes on one core (the search and the tone runs), and prints each figure and each row of the two benches with its state. Rows that are not met are marked missed and are followed by signoff/pending, which gives the reason of each. It exits with 0 where the circuit ran, and with signoff's own status where a bench did not run.
+It builds the SAR's library and the core's extraction, then runs on one core for about 10 minutes of system bench at typ (the search, the tone through both sel edges and through a 250 ps sel pulse, in the sign-off run) and the S-parameters; make typ itself was not timed again after the sel pulse was added, and prints each figure and each row of the two benches with its state. Rows that are not met are marked missed and are followed by signoff/pending, which gives the reason of each. It exits with 0 where the circuit ran, and with signoff's own status where a bench did not run.
 
 Run every test and the sign-off, as CI does:
 
@@ -142,4 +148,4 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys and 
 
 ## CI time
 
-A whole run of .ci/run on a clean clone of the present code took 692 s (11.5 minutes) on 8 cores, within the 30 minutes aimed at. The trim search runs with trap integration at a 1 ns step limit (doc/failures.md), which takes each of the 40 mismatch searches of trim_mc under a minute, and the system bench runs 7 ns of tone at two steps in place of 42 ns. Earlier runs of the previous design took 1427 s to 1973 s.
+A whole run of .ci/run on a clean clone of the present code took 931 s (15.5 minutes) on 8 cores, within the 30 minutes aimed at, while three other ngspice runs shared the machine for its first few minutes. The system bench now adds a 250 ps sel pulse at two steps to its two sel edges, which takes it to about 10 minutes at each corner. The trim search runs with trap integration at a 1 ns step limit (doc/failures.md), which takes each of the 40 mismatch searches of trim_mc under a minute. The previous design's runs took 692 s and 730 s, and earlier ones 1427 s to 1973 s.

@@ -10,6 +10,39 @@ The shortest bench of each block was run once, outside CI, at the crossings that
 | slow MOS, fast passives | ss | bcs | 1.08 V | 0 C |
 | fast MOS, slow passives | ff | wcs | 1.32 V | 85 C |
 
+## Results with the antenna port and the repaired steering stage
+
+The S-parameters with the pad at 61 fF and 15% either side, the 85 ohm ESD stub and the 33 ohm
+junction section, the DC path, and the steering stage's block benches, from `make -j3 crossings
+CROSSINGS_BENCHES="sparam steer steer_pulse dc_path" CROSSINGS_DIR=build/crossings_port` (extracted
+core for sparam and dc_path, schematic steering stage with both arrays and arms as load for steer
+and steer_pulse). RF figures are the worst of the pad's spread.
+
+| crossing | il_db | iso_db | rl_db (at cpad) | band (GHz) | stub loss (dB) | throw end less idle arm (fF) | ant to vss (ohm) |
+|---|---|---|---|---|---|---|---|
+| typical, cold, low supply | 1.98 | 21.8 | 17.56 (20.96) | 34-60 | 0.077 | 7.3 | 1.63 |
+| fast, hot, low supply | 1.93 | 21.4 | 17.14 (20.02) | 35-60.5 | 0.077 | 11.2 | 1.63 |
+| slow, hot, low supply | 2.16 | 20.5 | 17.02 (21.63) | 34.5-59 | 0.080 | 1.2 | 1.63 |
+| slow MOS, fast passives | 1.89 | 21.7 | 16.86 (19.60) | 35-60.5 | 0.076 | 12.3 | 1.63 |
+| fast MOS, slow passives | 2.12 | 21.3 | 16.99 (21.89) | 34-59 | 0.080 | 1.2 | 1.63 |
+
+| crossing | timer charge over clear, tx on / rx on | crowbar (ps) | truth_errors | powerup_release_ns | supply charge of a turn-on (pC) | both enables low in any pulse case (ps) |
+|---|---|---|---|---|---|---|
+| typical, cold, low supply | 4.26 / 4.44 | 0 | 0 | 7.78 | 2.44 | 0 |
+| fast, hot, low supply | 4.54 / 4.63 | 0 | 0 | 4.36 | 2.42 | 0 |
+| slow, hot, low supply | 4.43 / 4.67 | 0 | 0 | 8.44 | 2.61 | 0 |
+| slow MOS, fast passives | 4.12 / 4.40 | 0 | 0 | 5.56 | 2.31 | 0 |
+| fast MOS, slow passives | 5.12 / 4.91 | 0 | 0 | 7.89 | 3.30 | 0 |
+
+Every crossing keeps the specification's rows, the own return-loss row of 12 dB and the goal of
+15 dB with the pad 15% off, and the stub under 0.1 dB. The timer clears 4.1 times or more faster
+than it charges, the pre-charge and pull-down never conduct together, and no pulse case brings
+both enables low. At fast MOS with slow passives the steer_pulse run was made before its pulse
+counts were rounded to whole numbers, so its keep and enable counts read 0 there; rerun with the
+rounding, its keep and enable pulses are counted as at the corners (`signoff sim
+benches/crossings.toml steer_pulse --corner ff_wcs`). The system, trim, trim_mc and power benches
+were not rerun at the crossings with the present design.
+
 ## Results with the junction section and make before break
 
 The S-parameters with the 34 ohm junction section, 33 ohm lines and 10.4 pH loops, from `make -j5

@@ -1,8 +1,9 @@
 # PORTIS datasheet
 
 PORTIS is a single-pole double-throw switch for the antenna port of a 50 GHz transceiver in IHP
-SG13G2. The antenna (ant) reaches a T-junction through a quarter-wave junction section of 34 ohm,
-and two quarter-wave lines of 33 ohm leave the junction. Each line ends at a throw (tx, rx) with a
+SG13G2. The antenna (ant) reaches a T-junction through a quarter-wave junction section of 33 ohm,
+and two quarter-wave lines of 33 ohm leave the junction, with a shorted quarter-wave stub of 85 ohm
+from the junction to vss as the ports' ESD path. Each line ends at a throw (tx, rx) with a
 shunt arm of three npn13G2 devices (Nx = 10) to ground. The arm of the throw that is not in use is
 driven into saturation and shorts its throw. Its quarter-wave line turns that short into an open
 at the junction, so the signal passes along the other line. The arm at the throw in use has its
@@ -80,26 +81,34 @@ series, while the steering stage, replica, comparator and lines are simulated fr
 netlists. "Model" means the real-number model on block figures of that extracted core
 (doc/model.md). The runs are the benches of `signoff run signoff/portis.toml` named in the last
 column, from the run of .ci/run on a clean clone, except core_ron, which is in
-signoff/portis_core.toml, and the power sweep, which is `make power-sweep` outside CI.
+signoff/portis_core.toml, and the power sweep, which is `make power-sweep` outside CI. The RF
+benches place the pad at ant outside the macro, the S-parameter bench at the macro's cpad (61 fF)
+and 15% either side, the others at cpad. "Metal estimate" means that the lines have the DC
+resistance of the TopMetal2 strips that would draw them.
 
 | figure (limit) | typ | slow | fast | source | run |
 |---|---|---|---|---|---|
-| insertion loss at 50 GHz, worse state, full scale (at most 3.0 dB) | 1.88 dB | 1.99 dB | 1.81 dB | extracted | sparam |
-| isolation at 50 GHz, worse state, full scale (at least 12 dB) | 21.9 dB | 21.1 dB | 21.7 dB | extracted | sparam |
-| antenna return loss, 42 to 58 GHz (at least 8 dB) | 19.21 dB | 19.26 dB | 19.33 dB | extracted | sparam |
-| band in which all three rows above are met | 33.5 to 61.5 GHz | 33.5 to 60.5 GHz | 35.0 to 62.0 GHz | extracted | sparam |
+| insertion loss at 50 GHz, worse state and pad, full scale (at most 3.0 dB) | 1.97 dB | 2.10 dB | 1.90 dB | extracted | sparam |
+| isolation at 50 GHz, worse state and pad, full scale (at least 12 dB) | 21.9 dB | 21.2 dB | 21.8 dB | extracted | sparam |
+| antenna return loss, 42 to 58 GHz, pad within 15% of cpad (at least 8 dB, held at 12 dB) | 17.67 dB | 17.34 dB | 17.30 dB | extracted | sparam |
+| antenna return loss, 42 to 58 GHz, pad at cpad | 21.10 dB | 21.38 dB | 20.15 dB | extracted | sparam |
+| band in which all three rows above are met, every pad | 34.0 to 60.0 GHz | 34.0 to 59.5 GHz | 35.0 to 60.5 GHz | extracted | sparam |
 | routing margin, selected over idle throw (at least 9 dB) | 20.0 dB | 19.1 dB | 19.9 dB | extracted | sparam |
-| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps (at least 9 dB) | 16.87 dB | 16.41 dB | 17.52 dB | extracted | system |
-| isolation between the throws through both sel edges (at least 12 dB) | 19.20 dB | 19.12 dB | 19.55 dB | extracted | system |
-| settling on the rf after a sel edge at the trimmed code (goal under 1 ns) | 0.96 ns (code 3) | 1.18 ns (code 12) | 0.82 ns (code 2) | extracted | system |
+| loss of the ESD stub at 50 GHz (goal at most 0.1 dB) | 0.077 dB | 0.079 dB | 0.077 dB | extracted | sparam |
+| ant to vss at DC, vdd off (at most 5 ohm) | 1.63 ohm | 1.63 ohm | 1.63 ohm | metal estimate | dc_path |
+| routing margin, whole circuit after trim, worse of 1 ps and 0.5 ps (at least 9 dB) | 16.84 dB | 16.37 dB | 17.47 dB | extracted | system |
+| isolation between the throws through both sel edges (at least 12 dB) | 19.45 dB | 19.42 dB | 19.31 dB | extracted | system |
+| isolation between the throws through a 250 ps sel pulse (at least 12 dB) | 19.41 dB | 19.42 dB | 19.74 dB | extracted | system |
+| settling on the rf after a sel edge at the trimmed code (goal under 1 ns) | 0.90 ns (code 3) | 1.14 ns (code 12) | 0.78 ns (code 2) | extracted | system |
+| supply current through a sel edge, peak and charge above the level before it | 11.0 mA, 2.96 pC | 7.3 mA, 2.84 pC | 14.7 mA, 3.23 pC | extracted | system |
 | insertion loss, model against transistors (at most 0.3 dB) | 0.0006 dB | 0.0006 dB | 0.0006 dB | model | model |
-| biased arm resistance at 50 GHz, full scale | 3.48 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron |
+| biased arm impedance at 50 GHz, full scale, without the loop | 3.48 - j5.79 ohm | 4.38 ohm | 2.80 ohm | extracted | core_ron |
 | idle arm's off capacitance at its throw (project target 64 fF, unmet) | 89.5 fF | 94.0 fF | 85.3 fF | extracted | sparam |
 | bias power, full scale (at most 2 mW) | 0.729 mW | | | extracted | power |
 | trimmed code at sort, search against sweep | 3, 0 codes off | 12, 0 codes off | 2, 0 codes off | extracted | trim |
-| insertion loss at the held code less full scale (at most 0.3 dB) | 0.030 dB | 0.003 dB | 0.042 dB | extracted | trim |
+| insertion loss at the held code less full scale (at most 0.3 dB) | 0.029 dB | 0.003 dB | 0.040 dB | extracted | trim |
 | trim yield, 40 mismatch samples (at least 0.95) | | 1.00 | | extracted | trim_mc |
-| input power rating, lowest of P1dB, BVceo and BVebo, both routes | 15.0 dBm | 15.1 dBm | 14.8 dBm | extracted | make power-sweep |
+| input power rating, lowest of P1dB, BVceo and BVebo, both routes | 15.03 dBm | 15.19 dBm | 14.87 dBm | extracted | make power-sweep |
 | SAR bench failures, reset unknowns, route violations | 0, 0, 0 | | | model, logic | sar_bench, sar_reset, sar_flow |
 | SAR setup slack (slow), hold slack (fast), 5% derate, worse of two RC extractions | 14.63 ns | | 0.187 ns | routed layout | sar_flow |
 
@@ -110,10 +119,13 @@ until a timer in the steering stage has run out. Both throws are shorted for tha
 and the new route opens once the old arm is released. Through both edges at the trimmed code the
 throws stay more than 19 dB apart at every corner (throw_isolation_db of the system bench), and
 the route is made on the rf, with insertion loss within 0.1 dB of its final value, isolation at
-12 dB or more and the routing margin at 9 dB or more, 0.96, 1.18 and 0.82 ns after the sel crossing at
-typ, slow and fast (settle_ns, doc/transitions.md).
+12 dB or more and the routing margin at 9 dB or more, 0.90, 1.14 and 0.78 ns after the sel crossing
+at typ, slow and fast (settle_ns, doc/transitions.md). A sel pulse as short as 100 ps, or a run of
+edges 150 ps apart, leaves the throws at least 19.4 dB apart and the route that sel asks for
+(`make pulses`). Each sel edge draws 2.8 to 3.2 pC from vdd above its steady level, with a peak of
+7 to 15 mA (system bench), mostly to charge the new arm's feed bypass of 1 pF.
 
-At power-up both timers are held for about 8 ns by an RC from vdd, so a supply that rises faster
+At power-up both timers and both pre-charge one-shots are held for about 8 ns by an RC from vdd, so a supply that rises faster
 than that passes through isolate. Below about 0.85 V neither arm can be biased at all, so both
 throws are open to ant and to each other while vdd rises. The transmitter must therefore stay off
 until vdd is good (1.08 V or more).
@@ -147,12 +159,12 @@ details.
 
 ## Power handling
 
-The input power is rated at 14.8 dBm of available power at the antenna, on both routes and over
-the three corners. The rating is the lowest of the input 1 dB compression point, the power at
+The input power is rated at 14.8 dBm of available power at the antenna (14.87 dBm, rounded down),
+on both routes and over the three corners. The rating is the lowest of the input 1 dB compression point, the power at
 which the idle arm's peak Vce reaches the kit's minimum BVceo of 1.4 V, and the power at which
 its peak reverse emitter-base voltage reaches the kit's minimum BVebo of 1.0 V. BVceo sets it at
 every corner, at fast with full-scale code. BVebo is reached 5.1 dB above the rating, and
-compression at 19.25 dBm or above. With the 1.6 V target of BVceo the limit would be 15.75 dBm.
+compression at 19.30 dBm or above. With the 1.6 V target of BVceo the limit would be 15.80 dBm.
 
 On the through path the idle arm sees the full swing at its throw. Each idle collector is pulled
 down on the negative half-cycle until its base-collector junction conducts, which charges its DC
@@ -165,28 +177,29 @@ BVebo (1.0 V minimum, 1.6 V target) from the kit's process specification.
 
 | corner | code | small-signal gain (dB) | P1dB (dBm) | peak Vce 1.4 V at (dBm) | peak Veb 1.0 V at (dBm) | biased arm saturated up to (dBm) |
 |---|---|---|---|---|---|---|
-| typ | 15 | -1.94 / -1.99 | 20.56 / 20.60 | 14.97 / 15.05 | 20.32 / 20.37 | above 24 / 23.36 |
-| typ | 3 (trimmed) | -2.03 / -2.12 | 20.25 / 19.76 | 15.12 / 15.46 | 20.81 / 21.19 | 22.15 / 20.65 |
-| slow | 15 | -2.10 / -2.18 | 20.95 / 20.77 | 15.14 / 15.39 | 20.80 / 21.05 | 23.25 / 22.02 |
-| slow | 12 (trimmed) | -2.11 / -2.20 | 20.91 / 20.68 | 15.15 / 15.46 | 20.88 / 21.13 | 23.04 / 21.60 |
-| fast | 15 | -1.85 / -1.88 | 19.62 / 19.78 | 14.81 / 14.85 | 20.04 / 19.95 | above 24 / above 24 |
-| fast | 2 (trimmed) | -1.94 / -2.03 | 19.48 / 19.25 | 14.95 / 15.12 | 20.37 / 20.68 | 22.13 / 21.02 |
+| typ | 15 | -1.99 / -2.04 | 20.60 / 20.64 | 15.03 / 15.10 | 20.39 / 20.43 | above 24 / 23.45 |
+| typ | 3 (trimmed) | -2.08 / -2.17 | 20.30 / 19.85 | 15.17 / 15.50 | 20.87 / 21.22 | 22.19 / 20.69 |
+| slow | 15 | -2.15 / -2.23 | 21.00 / 20.84 | 15.19 / 15.43 | 20.86 / 21.08 | 23.32 / 22.06 |
+| slow | 12 (trimmed) | -2.16 / -2.24 | 20.97 / 20.75 | 15.20 / 15.50 | 20.91 / 21.16 | 23.08 / 21.64 |
+| fast | 15 | -1.90 / -1.94 | 19.65 / 19.81 | 14.87 / 14.91 | 20.12 / 20.02 | above 24 / above 24 |
+| fast | 2 (trimmed) | -2.00 / -2.07 | 19.52 / 19.30 | 15.01 / 15.17 | 20.45 / 20.73 | 22.23 / 21.07 |
 
 Each cell gives the figure of a transient at a 0.5 ps step and at 0.25 ps, from the transistors
 of the extracted core, in one run of `make power-sweep` (doc/power_handling.md, which holds
 isolation, the clamp, the 1.6 V targets and every point in doc/power_sweep.csv). The table gives
-the route to tx (sel = 0). The route to rx gives the same limits to within 0.01 dB. In transient
+the route to tx (sel = 0). The route to rx gives the same limits to within 0.01 dB. The sweep ran with the pad at 61 fF at
+ant and the ESD stub in the lines. In transient
 a saturated npn13G2 drifts off its operating point by more at finer steps, so the biased arm's
 figures move with the step (doc/failures.md). Mismatch and the schematic core were not swept.
 
 The model estimates the breakdown-limited power from a clamp run on the steering stage and core
-at each corner (model bench, extracted core): 15.5, 15.5 and 15.4 dBm at 1.4 V and 16.0, 16.1 and 16.0 dBm at 1.6 V at typ, slow and fast.
+at each corner (model bench, extracted core): 15.5, 15.5 and 15.5 dBm at 1.4 V and 16.1, 16.1 and 16.1 dBm at 1.6 V at typ, slow and fast.
 At 1.4 V it lies 0.3 dB above the transient at slow (0.5 ps) and 0.6 dB above it at fast, so the
 rating is taken from the transient.
 
 The trim's test current is tied to this rating. At the trimmed code at slow and cold, the biased
-arm stays saturated (both junctions forward at every time point) up to 21.6 dBm, 6.5 dB above
-the slow rating of 15.1 dBm, and up to 20.6 dBm and 21.0 dBm at the trimmed codes at typ and
+arm stays saturated (both junctions forward at every time point) up to 21.6 dBm, 6.4 dB above
+the slow rating of 15.2 dBm, and up to 20.7 dBm and 21.1 dBm at the trimmed codes at typ and
 fast.
 
 ## Bias power
@@ -200,8 +213,9 @@ fast, and the specification's bias row is set at typ only.
 
 ## Line loss
 
-The junction section and the throw lines are one lumped pi section each, with the series
-resistance of Q = 20 at 50 GHz (Z / 20: 1.7 ohm and 1.65 ohm). Their loss follows from that Q and
+The junction section, the throw lines and the ESD stub are one lumped pi section each (the stub
+shorted at its far end), with the series resistance of Q = 20 at 50 GHz (Z / 20: 1.65 ohm for the
+33 ohm sections and 4.25 ohm for the stub). Their loss follows from that Q and
 is part of every RF figure above. The through path crosses two of them, the junction section and
 its throw line, which costs about 0.2 dB more than the one 50 ohm section of the earlier lines
 (doc/rf.md). A line drawn with another Q changes insertion loss and isolation accordingly, and
@@ -211,10 +225,11 @@ the model takes the lines from a block run, so it follows such a change (doc/mod
 
 PORTIS contains no feedback amplifier and no self-biased block. The comparator is a clocked
 latch that is reset in every cycle, and every bias comes from the code or from the bench's
-reference current. The steering stage starts with both release timers held discharged by its
-power-on RC, so it comes up in isolate, and its steer bench shows both feeds high 3 ns after a
-1 ns supply ramp and the deselected arm released 4 to 10 ns after vdd passes half its value, at
-the corners and the crossings (powerup_release_ns, schematic steering stage).
+reference current. The steering stage starts with both release timers and both pre-charge
+one-shots held discharged by its power-on RC, so it comes up in isolate, and its steer bench shows
+both feeds high 3 ns after a 1 ns supply ramp and the deselected arm released 4 to 10 ns after vdd
+passes half its value, at the corners and the crossings (powerup_release_ns, schematic steering
+stage).
 
 ## Limitations
 
@@ -222,9 +237,13 @@ the corners and the crossings (powerup_release_ns, schematic steering stage).
   over the 64 fF that a 50 ohm pi section holds. The 33 ohm throw lines hold it, with 2.5 fF to
   spare at slow. The project's row of 64 fF stays listed as unmet in signoff/pending
   (doc/layout.md).
-- Settling after a sel edge is 1.18 ns at slow, over the goal of 1 ns, and up to 2.3 ns at
-  code 1, where the loss follows the pre-charged feed down to the weak code's level
-  (doc/transitions.md).
+- Settling after a sel edge is 1.14 ns at slow, over the goal of 1 ns, and up to 2.3 ns at
+  code 1, where the loss follows the pre-charged feed down to the weak code's level, as measured
+  before the steering stage's repairs (doc/transitions.md).
+- cpad may be set up to 96 fF. The pad's capacitance is an extraction of the kit's generator, and
+  the kit's bondpad card for ngspice is empty, so the pad is an ideal capacitor in every bench.
+- The ESD stub's 1.21 A for about 150 ns in 7 um of TopMetal2 is not judged, since the kit gives
+  only lifetime DC current densities and no pulse rating for its metals (doc/esd.md).
 - The kit states its npn13G2 card for Vce from 0.4 to 2.0 V. A saturated arm works below that
   range, so its resistance is the card's extrapolation.
 - The kit's VBIC card models only weak avalanche of a conducting device, so breakdown of the idle

@@ -109,3 +109,51 @@ The sparam post script raised an error where the rows were not all met at 50 GHz
 ## Trim search stopped on one mismatch draw
 
 In the sign-off's trim_mc at slow, sample 16 stopped with 'timestep too small' at 2.0002 us, just after the clock edge that steps the code, in a device of the biased rx arm (gear integration, default gmin), which voided the sample and failed the yield row. The same deck, rerun by hand, stopped at the same point. With trap integration and gmin at 1e-10, as the tone runs already use, and separately with gear at a 1 ns step limit in place of 2 ns, it ran through, and both gave code 11 and the same insertion loss (1.9716 dB trimmed, 1.9671 dB at full scale). The first fix, trap and gmin at 1e-10 at the same 2 ns step limit, stopped the search of the nominal slow corner in the system bench at 1.00017 us, again just after a code step in the biased arm. With trap, gmin at 1e-10 and a 1 ns step limit both decks ran through, to code 12 at the nominal slow corner and code 11 on sample 16, and each search took under a minute where gear took several. The search now runs so. This is the stop of R24 (doc/trim.md); its cause is the integration of the saturated arm across the code step, not the circuit.
+
+## A pad at ant that the macro did not give up
+
+With the kit's 80 um bond pad (61 fF to substrate, extracted by Magic) at ant and the lines as
+they were, insertion loss rose to 3.16 / 3.33 / 3.04 dB (typ / slow / fast, pad 15% either side,
+extracted core), past the specification's 3.0 dB, and return loss fell under 5 dB. The pad sits
+straight on the 50 ohm port. The antenna end of the junction section now gives up the pad's nominal
+capacitance (cpad), which brings return loss back to 17.3 dB or more with the pad 15% off (doc/rf.md).
+
+## Release timer cleared no faster than it charged
+
+The steering stage cleared each release timer with a 1 um NMOS, so the new arm's timer was not
+clear until about when the old arm's ran out. Sel pulses of 250 to 500 ps left the new arm's keep
+missing or a runt, and a burst of edges 400 ps apart at typ brought both enables below vdd/2 for
+24 ps. The same stage turned on each feed's 80 um pre-charge while its 40 um pull-down was still on.
+An 8 um clearing NMOS behind select lines that rise fast and fall late, and a pre-charge gated by the
+pull-down's own gate, removed both (doc/transitions.md).
+
+## Pre-charge one-shot that fired on the released arm
+
+A first one-shot for each feed's pre-charge was cleared from a line other than the one that closes
+the pre-charge gate. On deselection the one-shot re-armed before the gate had closed, and the
+released arm got a pre-charge pulse. The one-shot is now cleared through desel, the same line that
+closes the gate first.
+
+## Both arms judged released by their base current
+
+The first probe of the sel-pulse bench counted the time with both arms under a tenth of their
+largest cycle-averaged base current. The largest value is the pre-charge peak (about 0.85 mA at
+typ, against 40 to 50 uA of a saturated arm in transient), so the probe read up to 2.1 ns of both
+arms released at fast while rx stayed 19 dB below the tone, and it also counted the bases' kick as
+the tone ramps in. The bench now prints the least base current of the better-biased arm from 0.2 ns
+before the first edge, and the rows judge the pulse on the rf (doc/transitions.md).
+
+## Pulse counts read as zero
+
+The steer_pulse deck counted keep and enable pulses as the mean of a crossing vector times its
+length, which can fall a few ulp short of a whole number, so a loop up to that count skipped the
+only pulse, and at fast MOS with slow passives every count read 0. The counts are rounded to whole
+numbers.
+
+## A powered circuit started from initial conditions
+
+The human-body pulse bench first started every run from a charged 100 pF (uic). With vdd at 1.2 V
+that start alone, with no pulse, took sel to -0.42 V and put 1.6 V across a gate, because the
+kit's PSP and r3_cmc devices take no initial condition on their internal nodes. The powered runs
+now start from their operating point and charge the network through a smooth step of the test
+voltage, which the bench checks against the charged-capacitor form (doc/esd.md).

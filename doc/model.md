@@ -99,28 +99,29 @@ the two steps.
 
 ## Agreement
 
-From `signoff sim signoff/portis.toml model --corner typ` (and slow, fast), model against the
-whole circuit with the extracted core:
+From the model bench of the sign-off run on a clean clone (`signoff run signoff/portis.toml`, the
+run behind the README), model against the whole circuit with the extracted core, the ESD stub in the
+lines and the pad at its nominal 61 fF at ant (model / transistors):
 
-| figure | typ model / transistors | slow | fast |
+| figure | typ | slow | fast |
 |---|---|---|---|
-| insertion loss, full scale (dB) | 1.877 / 1.876 | 1.989 / 1.988 | 1.812 / 1.811 |
-| il_error_db | 0.00057 | 0.00063 | 0.00056 |
-| insertion loss at code 1 (dB) | 1.952 / 1.958 | 2.089 / 2.101 | 1.884 / 1.888 |
-| isolation, full scale (dB) | 21.88 / 21.88 | 21.12 / 21.12 | 21.73 / 21.73 |
-| return loss, 42 to 58 GHz (dB) | 18.84 / 19.21 | 18.88 / 19.26 | 18.97 / 19.33 |
-| settling after a sel edge, full scale (ns) | 0.766 / 0.770 | 1.190 / 1.195 | 0.551 / 0.554 |
-| settling after a sel edge, code 1 (ns) | 0.736 / 0.740 | 1.153 / 1.155 | 0.522 / 0.524 |
-| settling at full scale, at half the step (ns) | 0.767 / 0.770 | 1.190 / 1.195 | 0.551 / 0.554 |
-| largest change of the model's settling at half the step (%) | 0.18 | 0.11 | 0.11 |
-| breakdown-limited input power, BVceo 1.4 V / 1.6 V (dBm) | 15.42 / 16.01 | 15.42 / 16.00 | 15.44 / 16.03 |
-| clamp V_clamp, at 0.5 ps and 0.25 ps (V) | 1.470 / 1.471 | 1.468 / 1.474 | 1.457 / 1.459 |
+| insertion loss, full scale (dB) | 1.932 / 1.931 | 2.043 / 2.043 | 1.868 / 1.867 |
+| il_error_db | 0.00059 | 0.00064 | 0.00057 |
+| insertion loss at code 1 (dB) | 2.005 / 2.010 | 2.141 / 2.152 | 1.938 / 1.941 |
+| isolation, full scale (dB) | 21.93 / 21.93 | 21.17 / 21.18 | 21.78 / 21.78 |
+| return loss, 42 to 58 GHz (dB) | 20.71 / 21.10 | 20.93 / 21.38 | 19.83 / 20.15 |
+| settling after a sel edge, full scale (ns) | 0.747 / 0.748 | 1.152 / 1.154 | 0.551 / 0.556 |
+| settling after a sel edge, code 1 (ns) | 0.722 / 0.723 | 1.122 / 1.124 | 0.528 / 0.531 |
+| settling at full scale, at half the step (ns) | 0.747 / 0.748 | 1.152 / 1.154 | 0.551 / 0.556 |
+| largest change of the model's settling at half the step (%) | 0.02 | 0.04 | 0.03 |
+| breakdown-limited input power, BVceo 1.4 V / 1.6 V (dBm) | 15.48 / 16.06 | 15.47 / 16.06 | 15.50 / 16.09 |
+| clamp V_clamp, at 0.5 ps and 0.25 ps (V) | 1.470 / 1.471 | 1.468 / 1.474 | 1.456 / 1.459 |
 | peak Vce of the clamp run (V) | 1.81 | 1.75 | 1.84 |
 
 Insertion loss agrees to within 0.001 dB at full scale and 0.012 dB at code 1. The lines are
-taken at every band point, so the return loss, which the model gives 0.37 to 0.39 dB low, differs
+taken at every band point, so the return loss, which the model gives 0.32 to 0.45 dB low, differs
 through the arms, which the model holds as series R, L and C fitted at three frequencies. The model's
-settling is up to 4 ps (0.7%) shorter than the transistors' at full scale and at code 1. The
+settling is up to 5 ps (0.9%) shorter than the transistors' at full scale and at code 1. The
 transistors' figure is the first point of the 5 ps grid at which both feeds have settled, while
 the model's crossings are interpolated between grid points, and the feed block run itself gives
 the whole circuit's settling to within 0.1 ps. The model prints settling at every code

@@ -93,7 +93,8 @@ loop, for which 34 ohm no longer holds the slow arm (93.6 fF against 94.0 fF).
 | 33, 34.5 | 88 | 19.38 / 19.30 / 19.63 | 1.878 / 1.988 / 1.814 |
 
 The second row was taken, which keeps 1 to 2 fF more of the typ arm in the capacitor than the
-third for 0.2 dB of return loss.
+third for 0.2 dB of return loss. The junction section was later retuned to 33 ohm around the ESD stub, with the pad at
+ant (Antenna port); the figures of this section are those of the lines before that.
 
 ### Before and after
 
@@ -114,8 +115,10 @@ typ keeps 0.32 dB. The row return_loss_held holds return loss at 12 dB at every 
 cannot slip back unseen, and return_loss_goal prints it against 15 dB.
 
 The planted fault tests/faults/line_end_uncorrected.patch leaves the throw-end capacitor at the
-whole 96.5 fF, as though the idle arm added nothing. Return loss then falls to 7.74 / 7.80 /
-7.73 dB and insertion loss rises to 3.49 / 3.71 / 3.32 dB, so the return-loss row catches it.
+whole 96.5 fF, as though the idle arm added nothing. Before the antenna port, return loss then
+fell to 7.74 / 7.80 / 7.73 dB and insertion loss rose to 3.49 / 3.71 / 3.32 dB. With the pad and the
+stub in place, the faults check of the sign-off run on a clean clone reads 6.80 to 6.85 dB of return
+loss over the three corners, so the return-loss row still catches it.
 
 ## Antenna port
 
@@ -204,4 +207,7 @@ gives 21.10 / 21.38 / 20.15 dB of return loss and 1.931 / 2.043 / 1.867 dB of in
 
 The DC path is held by the row esd_path of signoff/portis.toml: the dc_path bench drives about
 1 mA into ant with vdd at 0 and the lines at the DC resistance of their metal, and reads 1.63 ohm
-from ant to vss at typ, against 5 ohm. The human-body pulse into ant is recorded in doc/esd.md.
+from ant to vss at every corner, against 5 ohm. With 1.63 ohm the human-body pulse takes the throws
+to 1.67 V and the collectors to 0.44 V of Vce at worst (doc/esd.md). The throws' voltage follows the
+path's resistance, so at 5 ohm they would reach about three times that, and the collectors, which
+follow the throws through their blocks, would come near BVceo (1.4 V), which sets the row's limit. The human-body pulse into ant is recorded in doc/esd.md.

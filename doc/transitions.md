@@ -7,8 +7,8 @@ through isolate, with both throws shorted, and the antenna is never shared by th
 
 | figure, trimmed code, extracted core | typ | slow | fast |
 |---|---|---|---|
-| both throws 12 dB down before the new route opens (isolate_ns) | 0.22 ns | 0.34 ns | 0.14 ns |
-| route made on the rf (settle_ns) | 0.96 ns | 1.18 ns | 0.82 ns |
+| both throws 12 dB down before the new route opens (isolate_ns) | 0.28 ns | 0.42 ns | 0.22 ns |
+| route made on the rf (settle_ns) | 0.90 ns | 1.14 ns | 0.78 ns |
 
 ## Circuit
 
@@ -112,27 +112,30 @@ steps counts. `make transitions` runs the same transients at codes 1 and 15 with
 
 ## Results
 
-Whole circuit with the extracted core, `signoff sim signoff/portis.toml system --corner
-typ,slow,fast`, trimmed code from the search, worse of 1 ps and 0.5 ps:
+Whole circuit with the extracted core, the ESD stub in the lines and the pad at 61 fF at ant, from
+the system bench of the sign-off run on a clean clone (`signoff run signoff/portis.toml`), trimmed
+code from the search, worse of 1 ps and 0.5 ps:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | trimmed code | 3 | 12 | 2 |
-| throw_isolation_db (own row, at least 12 dB) | 19.20 | 19.12 | 19.55 |
-| route_margin_db in the three route windows | 16.87 | 16.41 | 17.52 |
-| il_settle_ns | 0.96 | 1.18 | 0.82 |
-| iso_settle_ns | 0.44 | 0.68 | 0.32 |
-| margin_settle_ns | 0.72 | 1.12 | 0.52 |
-| settle_ns (goal under 1 ns) | 0.96 | 1.18 | 0.82 |
-| isolate_ns | 0.22 | 0.34 | 0.14 |
-| arm_hold_ns | 0.32 | 0.54 | 0.22 |
+| throw_isolation_db (own row, at least 12 dB) | 19.45 | 19.42 | 19.31 |
+| route_margin_db in the three route windows | 16.84 | 16.37 | 17.47 |
+| il_settle_ns | 0.90 | 1.14 | 0.78 |
+| iso_settle_ns | 0.40 | 0.64 | 0.28 |
+| margin_settle_ns | 0.70 | 1.10 | 0.54 |
+| settle_ns (goal under 1 ns) | 0.90 | 1.14 | 0.78 |
+| isolate_ns | 0.28 | 0.42 | 0.22 |
+| arm_hold_ns | 0.38 | 0.60 | 0.28 |
+| edge_peak_ma, supply current above its level before the edge | 10.96 | 7.28 | 14.70 |
+| edge_charge_pc, over 2 ns from the edge | 2.96 | 2.84 | 3.23 |
 
 The isolation between the throws never dips during a change: it rises from about 19 dB, with one
 throw shorted, to about 33 dB while both are shorted, and returns to about 19 dB once the old arm
-is released. The settling figures moved by at most 0.06 ns between the steps (il_settle_ns at
-fast, 0.76 ns at 1 ps and 0.82 ns at 0.5 ps).
+is released. The settling figures moved by at most 0.5 ps between the steps, and the throws'
+isolation by at most 0.08 dB (fast, 19.38 dB at 1 ps and 19.31 dB at 0.5 ps).
 
-The goal of settling under 1 ns is met at typ and fast and missed at slow by 0.18 ns. The slow
+The goal of settling under 1 ns is met at typ and fast and missed at slow by 0.14 ns. The slow
 corner's figure is the hold, which must cover the turn-on at the fast corner with the same
 timer, plus the release of the old arm's feed and stored charge (about 0.35 ns at slow). Three
 sizings were tried on the whole circuit with the extracted core and the tone on ant, at code 15
@@ -143,14 +146,17 @@ unless stated (decks outside the project, read from the rf envelope at 1 ps):
 | 1 | 1.6 kohm rppd into 73 fF | 40 um, 10 um | 1.15 / 1.8 (code 1) / 0.85 ns |
 | 2 | 1 um by 0.2 um PMOS into 73 fF | 80 um, 20 um | 1.35 / over 1.35 / 0.6 ns |
 | 3 | 3 um by 0.2 um PMOS into 73 fF, larger sel buffers | 80 um, 40 um | 0.96 / 1.18 / 0.82 ns (system bench) |
+| 4 | as 3, cleared by an 8 um NMOS from skewed select lines, pre-charge gated by the pull-down | 80 um, 40 um | 0.90 / 1.14 / 0.78 ns (system bench) |
 
 In attempt 1 the hold followed the resistor's corner while the turn-on followed the PMOS, and in
 attempt 2 the timer was too slow at every corner. The first cut before them, with a 2.6 kohm timer
 and a 10 um pre-charge, made the route 1.15 ns after the crossing at typ and code 1.
 
-A shorter timer would bring slow under 1 ns only by taking the hold at fast under about 0.15 ns,
-which leaves too little margin for mismatch and for the crossings, so the goal stays missed at
-slow with 1.18 ns.
+The fourth row is the repaired stage (Circuit). Its faster clear and the pull-down that no longer
+fights the pre-charge take 0.04 to 0.06 ns off settling at every corner and lengthen isolate by
+0.06 to 0.08 ns. A shorter timer would bring slow under 1 ns only by taking the hold at fast under
+about 0.15 ns, which leaves too little margin for mismatch and for the crossings, so the goal stays
+missed at slow with 1.14 ns.
 
 ## Sel pulses and back-to-back edges
 
@@ -193,6 +199,9 @@ floor above was computed from the same waveforms by benches/figures.py held_floo
 
 ## Codes 1 and 15
 
+These runs were made on the steering stage before the repairs of its timer, crowbar and
+pre-charge, and on the lines before the ESD stub and the pad, and have not been repeated since.
+
 `make transitions` (bench transition of signoff/portis.toml, extracted core, worse of 1 ps and
 0.5 ps, both edges at each code):
 
@@ -213,6 +222,9 @@ is only about 14 dB, so the new idle throw passes 12 dB about when the old route
 isolate_ns reads -0.02 ns, while the isolation between the throws never falls below 14.4 dB.
 
 ## Crossings
+
+These runs too predate the repairs and the antenna port. With the present design the steer and
+steer_pulse benches were run at every crossing (doc/crossings.md), the system bench was not.
 
 The system bench (and the steer bench) at the crossings of benches/crossings.toml, `make -j3
 crossings CROSSINGS_BENCHES="system steer" CROSSINGS_DIR=build/crossings_system`, extracted core,
