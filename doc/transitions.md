@@ -164,8 +164,8 @@ The bench pulses of signoff/portis.toml (`make pulses`) runs the search and then
 code, a 50 GHz tone from ant and from tx through each of these sel cases, at 1 ps and 0.5 ps:
 pulses high of 100 ps, 250 ps, 500 ps and 1 ns, and runs of three edges (rise, fall, rise) 150 ps,
 400 ps and 1 ns apart. The first edge is at 1 ns, and each run ends 2.5 ns after its last edge.
-Edges are 50 ps from 10% to 90% in these cases, because 200 ps edges would not reach the rails in
-a 100 ps pulse. For each case it prints the throws' isolation at every cycle from the tone on tx,
+Edges are 50 ps from 10% to 90% where the edges are 400 ps apart or less, because 200 ps edges
+would not reach the rails in a 100 ps pulse, and 200 ps otherwise, as in the system bench. For each case it prints the throws' isolation at every cycle from the tone on tx,
 the routing margin over the last nanosecond from the tone on ant, and the least base current of
 the better-biased arm over every cycle from 0.2 ns before the first edge (held_floor_ua). The
 system bench runs the 250 ps pulse at every corner in CI, the case nearest the release timer
