@@ -483,3 +483,10 @@ Fourth review: the antenna port and the steering stage
      - make esd (benches/esd.py, doc/esd.md)
      - closed; peak Vce 0.44 V against 1.4 V, reverse Veb 0.07 V against 1.0 V, gate oxide 1.20 V
        against 1.6 V, at the worst corner
+   * - S3
+     - sat had no stated load. Picofarads on it delay each decision past the edge that reads it,
+       and the search fails.
+     - high
+     - Datasheet and trim note: sat drives the on-chip SAR only, buffered before any pad.
+     - documents only
+     - closed

@@ -19,7 +19,8 @@ saturated at a test current tied to the arm's rated RF current.
 
 The macro contains the core (both arms and both arrays, drawn and extracted), the steering stage,
 the replica, the comparator and the two lines. The lines are a lumped model of thin-film line
-with Q = 20 and are not drawn. The SAR is synthesisable SystemVerilog used by the sort program.
+with Q = 20 and are not drawn. The SAR is synthesisable SystemVerilog, placed on chip beside the
+macro. The sort program starts it and reads its result.
 
 ![core layout](portis_core_layout.png)
 
@@ -35,7 +36,7 @@ with Q = 20 and are not drawn. The SAR is synthesisable SystemVerilog used by th
 | trim_en | digital in | 1 powers the replica and the comparator for the sort trim, 0 in use |
 | clk | digital in | comparator clock at sort |
 | iref | analog in | reference current sunk at sort, 100 uA |
-| sat | digital out | comparator output at sort, 1 where the replica is saturated |
+| sat | digital out | comparator output at sort, 1 where the replica is saturated. It drives one on-chip logic input (the SAR's) over a short route and must be buffered before it reaches a pad or a tester |
 
 | sel | biased arm | signal path | throw in use |
 |---|---|---|---|

@@ -6,7 +6,7 @@ The code is found once at wafer sort, at 1.2 V and 27 C, and then held on the co
 
 1. Apply vdd, hold trim_en at 1 and sink the reference current of 100 uA from iref. The replica and the comparator are powered only while trim_en is 1.
 2. Run the clock on clk with a period of 500 ns or longer and a low phase of 20 ns at the end of each period (2 MHz, high for 480 ns, a duty of 96%). Release rst_n and assert start over one rising edge.
-3. The SAR tries 8, then each lower bit. It steps the code on each rising edge, the comparator evaluates in the low phase that ends the period, and the SAR reads sat at the next rising edge. After five rising edges it drives the result and asserts done.
+3. The SAR tries 8, then each lower bit. It steps the code on each rising edge, the comparator evaluates in the low phase that ends the period, and the SAR reads sat at the next rising edge. sat must not be probed or taken to a pad directly, because with picofarads on sat the decision arrives after the edge that reads it and the search fails. After five rising edges the SAR drives the result and asserts done.
 4. Read the code and nosat, release trim_en and iref, and set the code pins to the result.
 
 The result is one above the largest code whose replica is not saturated. Where code 15 is still not saturated, the result is 15 and nosat is asserted. A nosat die runs at full scale.
